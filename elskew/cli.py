@@ -1,0 +1,104 @@
+# Command line
+
+import argparse
+import shlex
+import sys
+from pathlib import Path
+
+from . import ElskewError
+from . import config, kit, liberty, patterns, report, sis, spice
+
+
+def _sample(cfg, name):
+    sample = dict(config.sample(cfg, name))
+    if "base" in sample:
+        base = config.sample(cfg, sample["base"])
+        sample = {**base, **sample}
+    return sample
+
+
+def _build(sample) -> Path:
+    return Path(sample["build"])
+
+
+def _cache() -> Path:
+    return Path("build") / "cache"
+
+
+def stage_patterns(cfg, args):
+    sample = _sample(cfg, args.sample)
+    extracted = []
+    for corner in sample["corners"][:1]:
+        for cell in sample["cells"]:
+            found = patterns.extract(cfg, corner, cell, cache_dir=_build(sample) / "kit")
+            patterns.write_json(found, _build(sample) / "patterns" / f"{cell}.json")
+            extracted.append(found)
+            print(f"patterns: {cell}: {len(found.delay)} delay, {len(found.glitch)} glitch", flush=True)
+    if args.report:
+        Path(args.report).write_text(report.patterns_markdown(extracted))
+        print(f"patterns: wrote {args.report}", flush=True)
+
+
+def stage_sis(cfg, args):
+    sample = _sample(cfg, args.sample)
+    sis.characterise(cfg, sample, _build(sample), _cache())
+
+
+def stage_liberty(cfg, args):
+    sample = _sample(cfg, args.sample)
+    command = f"elskew liberty --sample {args.sample}"
+    for corner in sample["corners"]:
+        for kind in args.kind:
+            liberty.write(cfg, corner, sample["cells"], _build(sample), kind, command)
+
+
+def stage_run(cfg, args):
+    stage_patterns(cfg, args)
+    stage_sis(cfg, args)
+    stage_liberty(cfg, args)
+
+
+def stage_cpu(cfg, args):
+    sample = _sample(cfg, args.sample)
+    ledger = _build(sample) / "cpu.jsonl"
+    summary = spice.summarise(ledger)
+    if not summary:
+        raise ElskewError(f"{ledger} holds no ngspice run")
+    total = 0.0
+    print(f"{'stage':<12} {'runs':>6} {'cached':>7} {'core-minutes':>13}")
+    for stage, entry in summary.items():
+        print(f"{stage:<12} {entry['runs']:>6} {entry['cached']:>7} {entry['core_minutes']:>13.2f}")
+        total += entry["core_minutes"]
+    print(f"{'total':<12} {'':>6} {'':>7} {total:>13.2f}")
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="elskew", description="MIS characterisation of sky130_fd_sc_hd cells")
+    parser.add_argument("--config", default=None, help="configuration file (default: elskew.toml)")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name, function, text in (
+        ("patterns", stage_patterns, "extract MIS delay and glitch patterns"),
+        ("sis", stage_sis, "characterise single-input switching"),
+        ("liberty", stage_liberty, "write the Liberty files"),
+        ("run", stage_run, "run every stage in order"),
+        ("cpu", stage_cpu, "print the core-minutes ngspice spent per stage"),
+    ):
+        command = commands.add_parser(name, help=text)
+        command.add_argument("--sample", default="full", help="sample of elskew.toml (default: full)")
+        command.set_defaults(function=function)
+        if name in ("patterns", "run"):
+            command.add_argument("--report", default=None, help="write the patterns report here")
+        if name in ("liberty", "run"):
+            command.add_argument("--kind", nargs="+", default=["max"], choices=["max", "min"])
+    args = parser.parse_args(argv)
+    try:
+        cfg = config.load(args.config)
+        args.function(cfg, args)
+    except ElskewError as error:
+        print(f"elskew: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

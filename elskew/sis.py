@@ -1,0 +1,292 @@
+# Single-input switching characterisation
+
+import itertools
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import ElskewError
+from . import config, kit, patterns, spice, tables
+
+T0_NS = 0.05
+RETRIES = 3
+# stop time per pF of load; the .control loop doubles it where the output has not settled
+NS_PER_PF = 40.0
+
+
+@dataclass(frozen=True)
+class Run:
+    pin: str
+    state: tuple[tuple[str, int], ...]
+    in_edge: str
+    out_edge: str
+    sense: str
+
+    @property
+    def name(self) -> str:
+        state = "_".join(f"{name}{value}" for name, value in self.state) or "none"
+        return f"{self.pin}_{self.in_edge}_{state}"
+
+
+def truth(cell: kit.KitCell):
+    """The output function of a single-output cell as a callable over a pin assignment."""
+    if len(cell.outputs) != 1:
+        raise ElskewError(f"{cell.name} has {len(cell.outputs)} outputs; SIS handles single-output cells")
+    output, function = next(iter(cell.outputs.items()))
+    table = patterns.truth_table(patterns.parse_function(function, cell.inputs), cell.inputs)
+    return output, lambda assignment: table["".join(str(assignment[pin]) for pin in cell.inputs)]
+
+
+def runs(cell: kit.KitCell) -> list[Run]:
+    """Every (pin, side state, input edge) that switches the output."""
+    _, evaluate = truth(cell)
+    out = []
+    for pin in cell.inputs:
+        others = [name for name in cell.inputs if name != pin]
+        for values in itertools.product((0, 1), repeat=len(others)):
+            state = dict(zip(others, values))
+            low = evaluate({**state, pin: 0})
+            high = evaluate({**state, pin: 1})
+            if low == high:
+                continue
+            sense = "positive_unate" if high else "negative_unate"
+            for in_edge in ("rise", "fall"):
+                out_edge = in_edge if high else ("fall" if in_edge == "rise" else "rise")
+                out.append(Run(pin, tuple(state.items()), in_edge, out_edge, sense))
+    return out
+
+
+def node(port: str, cell: kit.KitCell, output: str) -> str:
+    if port in ("VPWR", "VPB"):
+        return "vpwr"
+    if port in ("VGND", "VNB"):
+        return "vgnd"
+    if port in cell.inputs or port == output:
+        return port.lower()
+    raise ElskewError(f"{cell.name}: port {port} of the netlist is no pin of the kit Liberty")
+
+
+def instance(cell: kit.KitCell, subckt: str, output: str) -> str:
+    return " ".join(node(port, cell, output) for port in kit.subckt_ports(subckt))
+
+
+def stop_ns(slew: float, load: float) -> float:
+    return T0_NS + slew / 0.6 + 0.2 + NS_PER_PF * load
+
+
+def step_ns(slew: float, load: float) -> float:
+    return max(1e-3, min(stop_ns(slew, load) / 500.0, slew / 0.6 / 10.0))
+
+
+def sources(cell: kit.KitCell, run: Run, vdd: float) -> str:
+    lines = []
+    state = dict(run.state)
+    for pin in cell.inputs:
+        name = pin.lower()
+        if pin == run.pin:
+            start, end = (0.0, vdd) if run.in_edge == "rise" else (vdd, 0.0)
+            lines.append(f"v{name} {name} 0 pwl(0 {start} {T0_NS}n {start} '{T0_NS}n + slew / 0.6' {end})")
+        else:
+            lines.append(f"v{name} {name} 0 {vdd if state[pin] else 0.0}")
+    return "\n".join(lines)
+
+
+def deck(cfg: dict, corner: config.Corner, cell: kit.KitCell, subckt: str, run: Run,
+         points: list[tuple[float, float]], header: dict) -> spice.Deck:
+    output, _ = truth(cell)
+    vdd = corner.vdd
+    half = vdd * header["output_threshold_pct_rise"] / 100.0
+    if run.out_edge == "rise":
+        low = vdd * header["slew_lower_threshold_pct_rise"] / 100.0
+        high = vdd * header["slew_upper_threshold_pct_rise"] / 100.0
+        settled = f"vend > {0.9 * vdd:.4f}"
+    else:
+        low = vdd * header["slew_lower_threshold_pct_fall"] / 100.0
+        high = vdd * header["slew_upper_threshold_pct_fall"] / 100.0
+        settled = f"vend < {0.1 * vdd:.4f}"
+    if header["input_threshold_pct_rise"] != header["output_threshold_pct_rise"]:
+        raise ElskewError("input and output delay thresholds differ; the deck measures both at one level")
+    vectors = "\n".join([
+        spice.vector("slews", [s * 1e-9 for s, _ in points]),
+        spice.vector("loads", [c * 1e-12 for _, c in points]),
+        spice.vector("stops", [stop_ns(s, c) * 1e-9 for s, c in points]),
+        spice.vector("steps", [step_ns(s, c) * 1e-9 for s, c in points]),
+    ])
+    text = spice.render(
+        "sis.sp", cell=cell.name, pin=run.pin.lower(), edge=run.in_edge, state=run.name,
+        models=kit.models_file(cfg), section=corner.section, temp=corner.temp,
+        options=cfg["run"]["options"], subckt=subckt.strip(), vdd=vdd,
+        sources=sources(cell, run, vdd), ports=instance(cell, subckt, output), output=output.lower(),
+        vectors=vectors, count=len(points), settled=settled, retries=RETRIES, half=f"{half:.4f}",
+        low=f"{low:.4f}", high=f"{high:.4f}", in_edge=run.in_edge, out_edge=run.out_edge, tag=spice.TAG)
+    cost = sum(stop_ns(s, c) / step_ns(s, c) for s, c in points)
+    return spice.Deck(name=f"{corner.name}/{cell.short}/{run.name}", text=text,
+                      fields=["delay", "tlow", "thigh", "vend"], count=len(points),
+                      includes=[kit.models_file(cfg)], cost=cost)
+
+
+def measured(run: Run, row: dict, where: str) -> tuple[float, float]:
+    """Delay and output slew in ns from one echoed row; a wrong sense or order fails."""
+    delay = row["delay"] * 1e9
+    slew = (row["thigh"] - row["tlow"]) * 1e9
+    if run.out_edge == "fall":
+        slew = -slew
+    if slew <= 0:
+        raise ElskewError(f"{where}: output slew {slew:.4g} ns is not positive; wrong edge or no switching")
+    return delay, slew
+
+
+def _surfaces(cell_runs, results, pick):
+    """Per (pin, sense, out_edge): point -> (delay, slew) of the side state that pick prefers."""
+    groups: dict[tuple, dict] = {}
+    for run in cell_runs:
+        group = groups.setdefault((run.pin, run.sense, run.out_edge), {})
+        for point, value in results[run].items():
+            held = group.get(point)
+            if held is None or pick(value[0], held[0]):
+                group[point] = value
+    return groups
+
+
+def slowest(cell_runs, results):
+    return _surfaces(cell_runs, results, lambda new, held: new > held)
+
+
+def fastest(cell_runs, results):
+    return _surfaces(cell_runs, results, lambda new, held: new < held)
+
+
+def characterise_cell(cfg: dict, corner: config.Corner, cell: kit.KitCell, header: dict, build: Path,
+                      cache_dir: Path, pins: list[str] | None = None, previous: dict | None = None) -> dict:
+    """Simulate every run of a cell on the kit grid, refining where a centre misses."""
+    subckt = kit.netlist_text(cfg, cell.name)
+    cell_runs = runs(cell)
+    settings = cfg["sis"]
+    if previous is not None:
+        index_1, index_2 = previous["index_1"], previous["index_2"]
+        rounds = 1
+    else:
+        index_1, index_2 = (sorted({tables.key(value, 0)[0] for value in axis}) for axis in kit.grid(cell))
+        rounds = 1 + settings["refine_rounds"]
+    selected = [run for run in cell_runs if pins is None or run.pin in pins]
+    if not selected:
+        raise ElskewError(f"{cell.name}: no arc of pins {pins}")
+    results: dict[Run, dict] = {run: {} for run in selected}
+
+    for round_number in range(rounds):
+        wanted = tables.grid_points(index_1, index_2)
+        decks, plans = [], {}
+        for run in selected:
+            todo = [point for point in wanted if point not in results[run]]
+            if todo:
+                item = deck(cfg, corner, cell, subckt, run, todo, header)
+                decks.append(item)
+                plans[item.name] = (run, todo)
+        rows = spice.run_all(decks, build, f"sis", cache_dir) if decks else {}
+        for name, (run, todo) in plans.items():
+            for point, row in zip(todo, rows[name]):
+                results[run][point] = measured(run, row, f"{name} at {point}")
+        if previous is not None:
+            break
+
+        # refine on both the slowest and the fastest side state
+        missed = []
+        for surfaces in (slowest(selected, results), fastest(selected, results)):
+            for surface in surfaces.values():
+                for quantity in (0, 1):
+                    values = {point: value[quantity] for point, value in surface.items()}
+                    missed += tables.misses(index_1, index_2, values, settings["bound_pct"],
+                                            settings["bound_ps"], settings["refine_share"])
+        if not missed or round_number == rounds - 1:
+            break
+        add_1, add_2 = tables.splits(index_1, index_2, missed)
+        if len(index_1) + len(add_1) > settings["max_index"] or len(index_2) + len(add_2) > settings["max_index"]:
+            print(f"sis: {cell.short}: index would pass {settings['max_index']} points; refinement stops", flush=True)
+            break
+        print(f"sis: {cell.short}: round {round_number + 1} adds {len(add_1)} slews and {len(add_2)} loads "
+              f"(worst midpoint {max(error for _, _, error in missed):.2f} of the bound)", flush=True)
+        index_1 = sorted(set(index_1) | add_1)
+        index_2 = sorted(set(index_2) | add_2)
+
+    capacitance = measure_capacitance(cfg, corner, cell, subckt, header, build, cache_dir,
+                                      [pin for pin in cell.inputs if pins is None or pin in pins])
+    return {
+        "cell": cell.name, "corner": corner.name, "index_1": index_1, "index_2": index_2,
+        "runs": [{"pin": run.pin, "state": dict(run.state), "in_edge": run.in_edge, "out_edge": run.out_edge,
+                  "sense": run.sense,
+                  "points": [[s, c, *results[run][(s, c)]] for s, c in sorted(results[run])]}
+                 for run in selected],
+        "capacitance": capacitance,
+    }
+
+
+def measure_capacitance(cfg, corner, cell, subckt, header, build, cache_dir, pins) -> dict:
+    """Input capacitance as charge over swing, the largest over the sensitising side states."""
+    output, _ = truth(cell)
+    vdd = corner.vdd
+    slew, load = 0.1, 0.005
+    ramp = slew / 0.6
+    rise_at, fall_at = 0.1, 0.1 + ramp + 2.0
+    decks, plans = [], {}
+    for run in runs(cell):
+        if run.pin not in pins or run.in_edge != "rise":
+            continue
+        name = run.pin.lower()
+        lines = [f"v{name} {name} 0 pwl(0 0 {rise_at}n 0 {rise_at + ramp:.4f}n {vdd} "
+                 f"{fall_at}n {vdd} {fall_at + ramp:.4f}n 0)"]
+        for pin, value in run.state:
+            lines.append(f"v{pin.lower()} {pin.lower()} 0 {vdd if value else 0.0}")
+        text = spice.render(
+            "cap.sp", cell=cell.name, pin=name, state=run.name, models=kit.models_file(cfg),
+            section=corner.section, temp=corner.temp, options=cfg["run"]["options"], subckt=subckt.strip(),
+            vdd=vdd, sources="\n".join(lines), ports=instance(cell, subckt, output), output=output.lower(),
+            load=f"{load}p", tstep="2p", tstop=f"{fall_at + ramp + 2.0:.4f}n",
+            rise_from="0", rise_to=f"{fall_at:.4f}n", fall_from=f"{fall_at:.4f}n",
+            fall_to=f"{fall_at + ramp + 2.0:.4f}n", tag=spice.TAG)
+        item = spice.Deck(name=f"{corner.name}/{cell.short}/cap_{run.name}", text=text,
+                          fields=["qrise", "qfall", "vend"], count=1, includes=[kit.models_file(cfg)], cost=1.0)
+        decks.append(item)
+        plans[item.name] = run.pin
+    rows = spice.run_all(decks, build, "cap", cache_dir)
+    out: dict[str, dict[str, float]] = {}
+    for name, pin in plans.items():
+        row = rows[name][0]
+        if row["qrise"] <= 0 or row["qfall"] <= 0:
+            raise ElskewError(f"{name}: input charge is not positive ({row['qrise']:.3g}, {row['qfall']:.3g})")
+        entry = out.setdefault(pin, {"rise_capacitance": 0.0, "fall_capacitance": 0.0})
+        entry["rise_capacitance"] = max(entry["rise_capacitance"], row["qrise"] / vdd * 1e12)
+        entry["fall_capacitance"] = max(entry["fall_capacitance"], row["qfall"] / vdd * 1e12)
+    for entry in out.values():
+        entry["capacitance"] = 0.5 * (entry["rise_capacitance"] + entry["fall_capacitance"])
+    return out
+
+
+def result_path(build: Path, corner: str, cell: str) -> Path:
+    return Path(build) / "sis" / corner / f"{cell}.json"
+
+
+def characterise(cfg: dict, sample: dict, build: Path, cache_dir: Path) -> list[Path]:
+    """SIS stage of a sample: every cell at every corner, or only the sample's pins on a prior build."""
+    written = []
+    for corner_name in sample["corners"]:
+        corner = config.corner(cfg, corner_name)
+        library = kit.read_library(cfg, corner_name, cache_dir=Path(build) / "kit")
+        for cell_name in sample["cells"]:
+            cell = library.cell(cell_name)
+            path = result_path(build, corner_name, cell_name)
+            pins = sample.get("pins")
+            previous = None
+            if pins:
+                if not path.is_file():
+                    raise ElskewError(f"{path} is missing; a pin sample rebuilds on a whole build")
+                previous = json.loads(path.read_text())
+            data = characterise_cell(cfg, corner, cell, library.header, build, cache_dir, pins, previous)
+            if previous is not None:
+                kept = [entry for entry in previous["runs"] if entry["pin"] not in pins]
+                data["runs"] = kept + data["runs"]
+                data["capacitance"] = {**previous["capacitance"], **data["capacitance"]}
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(json.dumps(data, indent=1))
+            written.append(path)
+            print(f"sis: wrote {path}", flush=True)
+    return written
