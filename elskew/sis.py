@@ -189,14 +189,13 @@ def characterise_cell(cfg: dict, corner: config.Corner, cell: kit.KitCell, heade
         if previous is not None:
             break
 
-        # refine on both the slowest and the fastest side state
+        # refine on the slowest side state, which the max library carries
         missed = []
-        for surfaces in (slowest(selected, results), fastest(selected, results)):
-            for surface in surfaces.values():
-                for quantity in (0, 1):
-                    values = {point: value[quantity] for point, value in surface.items()}
-                    missed += tables.misses(index_1, index_2, values, settings["bound_pct"],
-                                            settings["bound_ps"], settings["refine_share"])
+        for surface in slowest(selected, results).values():
+            for quantity in (0, 1):
+                values = {point: value[quantity] for point, value in surface.items()}
+                missed += tables.misses(index_1, index_2, values, settings["bound_pct"],
+                                        settings["bound_ps"], settings["refine_share"])
         if not missed or round_number == rounds - 1:
             break
         add_1, add_2 = tables.splits(index_1, index_2, missed)
