@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from . import ElskewError
-from . import config, kit, liberty, patterns, report, sis, spice
+from . import config, kit, liberty, patterns, pending, report, sis, spice
 
 
 def _sample(cfg, name):
@@ -70,6 +70,25 @@ def stage_cpu(cfg, args):
         print(f"{stage:<12} {entry['runs']:>6} {entry['cached']:>7} {entry['core_minutes']:>13.2f}")
         total += entry["core_minutes"]
     print(f"{'total':<12} {'':>6} {'':>7} {total:>13.2f}")
+    # whole commands, every process they started: an upper bound on their ngspice time
+    for path in sorted((_build(sample) / "time").glob("*.txt")):
+        fields = path.read_text().split()
+        try:
+            minutes = (float(fields[-2]) + float(fields[-1])) / 60.0
+        except (IndexError, ValueError):
+            raise ElskewError(f"{path}: unparsed CPU time {path.read_text()!r}") from None
+        print(f"{'make ' + path.stem:<20} {'':>6} {minutes:>13.2f}  (whole command, all processes)")
+
+
+def stage_pending(cfg, args):
+    rows = pending.read(Path(args.file))
+    print(f"{args.file}: {len(rows)} rows")
+    for row in rows:
+        print(f"  {row.key:<36} {row.reason}")
+    wrong = pending.accuracy_rows(rows)
+    if wrong:
+        raise ElskewError("accuracy checks stand on the pending list, which no row may excuse: "
+                          + ", ".join(f"{row.key} (line {row.line})" for row in wrong))
 
 
 def main(argv=None) -> int:
@@ -82,12 +101,15 @@ def main(argv=None) -> int:
         ("liberty", stage_liberty, "write the Liberty files"),
         ("run", stage_run, "run every stage in order"),
         ("cpu", stage_cpu, "print the core-minutes ngspice spent per stage"),
+        ("pending", stage_pending, "print the pending list and refuse rows on accuracy checks"),
     ):
         command = commands.add_parser(name, help=text)
         command.add_argument("--sample", default="full", help="sample of elskew.toml (default: full)")
         command.set_defaults(function=function)
         if name in ("patterns", "run"):
             command.add_argument("--report", default=None, help="write the patterns report here")
+        if name == "pending":
+            command.add_argument("--file", default="signoff/pending", help="pending list")
         if name in ("liberty", "run"):
             command.add_argument("--kind", nargs="+", default=["max"], choices=["max", "min"])
     args = parser.parse_args(argv)

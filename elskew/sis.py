@@ -273,9 +273,11 @@ def characterise(cfg: dict, sample: dict, build: Path, cache_dir: Path) -> list[
         for cell_name in sample["cells"]:
             cell = library.cell(cell_name)
             path = result_path(build, corner_name, cell_name)
-            pins = sample.get("pins")
-            previous = None
-            if pins:
+            previous, pins = None, None
+            if "sis_pins" in sample:
+                pins = sample["sis_pins"].get(cell_name)
+                if pins is None:
+                    continue
                 if not path.is_file():
                     raise ElskewError(f"{path} is missing; a pin sample rebuilds on a whole build")
                 previous = json.loads(path.read_text())
