@@ -3,14 +3,20 @@
 PYTHON ?= python3
 ELSKEW = $(PYTHON) -m elskew
 
-.PHONY: lib ci-lib lib-sample patterns-report check test signoff-ci fault-sis cpu clean
+.PHONY: install lib ci-lib lib-sample patterns-report check test signoff-ci fault-sis cpu clean
+
+# install the package and its Python dependencies once
+install: build/.installed
+build/.installed: pyproject.toml
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+	mkdir -p build && touch $@
 
 # full job: patterns and the SIS libraries of every cell and corner
-lib:
+lib: install
 	$(ELSKEW) run --sample full
 
 # CI sample: a22oi_1 and xor2_1 at tt
-ci-lib:
+ci-lib: install
 	$(ELSKEW) run --sample ci
 
 # committed sample, held equal to a fresh CI build by signoff's rebuilt check
@@ -24,7 +30,7 @@ patterns-report:
 # /usr/bin/time keeps the CPU time of each command and all its processes for elskew cpu
 TIMED = mkdir -p build/ci/time && /usr/bin/time -f "%U %S" -o build/ci/time/$@.txt
 
-test:
+test: install
 	$(TIMED) $(PYTHON) -m pytest -v -p no:cacheprovider tests
 
 signoff-ci:
@@ -34,7 +40,7 @@ signoff-ci:
 check: test ci-lib signoff-ci
 
 # what the PMOS fault rebuilds: the A2 arcs of a22oi_1 and the library
-fault-sis:
+fault-sis: install
 	$(ELSKEW) sis --sample fault
 	$(ELSKEW) liberty --sample fault
 

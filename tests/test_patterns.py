@@ -93,5 +93,9 @@ def test_outputs(kit_library, tmp_path):
     assert len(data["delay"]) == 10 and data["delay"][0]["edge"] in ("rise", "fall")
     assert data["glitch"][0]["level"] in (0, 1)
     text = report.write_patterns(cells, tmp_path / "patterns.md").read_text()
-    assert "elskew patterns --report reports/patterns.md" in text.splitlines()[0]
+    assert report.PATTERNS_COMMAND in text.splitlines()[0]
+
+    # hold the committed report equal to a fresh one
+    committed = (config.ROOT / "reports" / "patterns.md").read_text()
+    assert committed == report.patterns_markdown([cell for cell in cells if not cell.sequential])
     assert "A2B2_1010_1111" in text

@@ -1,0 +1,123 @@
+# elskew
+
+elskew characterises multiple-input switching (MIS) in sky130_fd_sc_hd cells with ngspice.
+It finds the input pairs that can speed a cell up or make it glitch, measures the cells over slew and load, and writes Liberty files that OpenSTA and Yosys read.
+You use it when you ship a memory or I/O macro and close hold timing against the macro's Liberty: the min library is meant to carry the MIS speed-up that a single-input table hides.
+
+This release builds the first slice of the flow:
+
+| Stage | What it does | Output |
+| --- | --- | --- |
+| patterns | reads each cell's output function from the kit Liberty and extracts every MIS delay and glitch pattern with a SAT enumeration over a Tseitin CNF | `build/<sample>/patterns/CELL.json`, `reports/patterns.md` |
+| sis | simulates every arc in every side state that sensitises it, on the kit's slew and load index plus the points that refinement adds, and measures input capacitance | `build/<sample>/sis/CORNER/CELL.json` |
+| liberty | writes the max library: the slowest side state of each arc | `build/<sample>/lib/CORNER/elskew_max.lib` |
+
+MIS delay, glitch, the min library, the sequential cell, mapping, the hold path and the regression bench are not built yet.
+`signoff/pending` lists each of them, and every other part of the design that is still missing.
+
+## Setting up and running
+
+You need the tools below on PATH, and `PDK_ROOT` pointing at the folder that holds `sky130A`.
+
+| Tool | Used for |
+| --- | --- |
+| ngspice 45 | every simulation |
+| `signoff` | the project's sign-off of the written libraries; only a last line of `SIGNOFF PASS` is signed off |
+| OpenSTA (`sta`) and Yosys | read by `signoff` to check the libraries |
+| Python 3.11 | the package, with sympy, numpy, rich and liberty-parser from PyPI |
+
+Two commands do all the set-up and the work.
+Each installs the package and its Python dependencies on first use.
+
+```
+make lib      # main job: patterns and the max library of the full sample
+make check    # tests, the CI sample (a22oi_1 and xor2_1 at tt) and its sign-off
+```
+
+`make check` runs `pytest`, builds the CI sample with `elskew run --sample ci`, and runs `signoff run signoff/ci.toml` on what it has just built.
+CI runs `.ci/run`, which installs what it uses, prints the pending list, calls `make check`, and prints the CPU time that each stage spent.
+
+A stage can be run alone:
+
+```
+python3 -m elskew patterns --sample ci
+python3 -m elskew sis --sample ci
+python3 -m elskew liberty --sample ci
+python3 -m elskew cpu --sample ci        # core-minutes per stage
+python3 -m elskew pending                # the pending list
+```
+
+Set `ELSKEW_JOBS` to limit the worker pool; by default it uses every core.
+
+## Configuration
+
+`elskew.toml` holds the cells, corners, grids and samples.
+A sample names the cells and corners that a build covers and its build folder.
+
+| Sample | Cells | Corners | Build folder |
+| --- | --- | --- | --- |
+| full | the nine combinational cells | tt, ss, ff, sf, fs | `build/` |
+| ci | a22oi_1, xor2_1 | tt | `build/ci/` |
+| fault | the A2 arcs of a22oi_1 on the grid of the ci build | tt | `build/ci/` |
+
+The kit is read from `$PDK_ROOT/sky130A`.
+Function strings, thresholds and index grids come from the kit Liberty of the corner, read with liberty-parser 0.0.29, and cached under `build/<sample>/kit/`.
+Timing tables and capacitances are never copied from it.
+The device models are `libs.tech/combined/sky130.lib.spice`, and each deck inlines the cell's subcircuit from `libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` unchanged.
+
+## How a cell is characterised
+
+The patterns stage parses the output function into a Boolean expression and builds the delay and glitch formulas of the thesis (section 2.4.2, Eq. 2.1 to 2.6, and section 3.4, Eq. 3.2 to 3.7).
+A Tseitin transform turns each into CNF, and sympy's `satisfiable(..., all_models=True)` enumerates it.
+The tests compare the result with a brute-force enumeration of every two-input toggle.
+A pattern is named by its two switching pins and its initial and final input vectors in Liberty pin order, for example `A2B2_1010_1111`.
+
+The sis stage runs one ngspice process for each arc, side state and input edge.
+The `.control` block of `elskew/decks/sis.sp` steps slew and load with `alterparam`, runs one transient per point, and echoes one line per point.
+The inputs are straight ramps whose 20 % to 80 % time equals the table slew, so the full ramp lasts slew / 0.6.
+Delay is measured at 50 % and slew from 20 % to 80 %, as the kit's header gives them.
+An empty, non-numeric, missing or extra result line fails the run, and a failed run fails the stage.
+No value is ever filled in for a failed point.
+
+Each cell starts from the kit's 7 × 7 index of the corner.
+The stage simulates every grid point, every midpoint of a grid line and every cell centre.
+Where the bilinear value misses a simulated midpoint by more than half the arc bound (5 % or 2 ps), the midpoint's slew or load is added to the index, and the new points are simulated, for at most four rounds and 16 points an axis.
+Refinement follows the slowest side state, which the max library carries.
+
+Input capacitance is charge over swing: the charge drawn from the pin's source over a 0.1 ns edge with a 5 fF load, the largest over the side states that sensitise the pin.
+`capacitance` is the mean of the rise and fall values.
+Power and leakage are not characterised in this release, and the libraries say so in a comment.
+
+Results are cached in `build/cache/` under the SHA-256 of the deck text, the digests of the model files it includes, and the ngspice version line, so a changed netlist, model file or option always simulates again.
+Each run has its own folder under `build/<sample>/runs/`, runs single-threaded, and keeps its log there.
+
+## Sign-off and faults
+
+`signoff/limits.toml` is the specification's part: kind models, kit sky130hd and the limits.
+`signoff/ci.toml` judges `build/ci/lib/tt/elskew_max.lib` with every check of kind models.
+Its `[[rebuilt]]` entry holds the committed sample `lib/tt/elskew_max.lib` equal to a fresh build; after a change that moves the library, run `make lib-sample` and commit the file.
+
+The faults are patches in `tests/faults/`, each planted by `signoff` in a copy of the project:
+
+| Fault | Patch | Caught as |
+| --- | --- | --- |
+| one PMOS length doubled in the a22oi deck | `a22oi_long_pmos.patch` | `signoff` arcs value miss on the A2 rise arc; its build re-simulates only the A2 arcs (`make fault-sis`) |
+| the S term is dropped | `drop_s_term.patch` | the pattern test fails (52 delay patterns on a22oi_1 instead of 10) |
+
+`signoff/pending` is the one list of unmet figures and of parts not built yet.
+`python3 -m elskew pending` prints it and fails when a row would excuse an accuracy check (arcs, reference or a specification row), which no row may do but a `tool:` row on an arcs item.
+
+## Results
+
+The figures below come from one run of `make check` on a clean clone at tt, on 19 December 2026.
+The kit median error is the median of |elskew − kit| / kit over the entries that `signoff` compares, taken per cell from its `models/reference.tt.csv`.
+
+| Figure | a22oi_1 | xor2_1 |
+| --- | --- | --- |
+| final index (slews × loads) | 13 × 13 | 13 × 10 |
+| kit median error, all delays and slews | 8.65 % | 10.86 % |
+| kit median error, cell_rise and cell_fall | 4.71 % and 13.26 % | 9.80 % and 11.35 % |
+| kit median error, rise and fall transition | 10.68 % and 9.77 % | 10.22 % and 13.68 % |
+
+Over both cells `signoff` reports a kit median error of 9.99 % of 4,784 entries (bound 25 %), and all 70 arcs items pass.
+The kit's tables come from extracted netlists and elskew simulates plain ones, so the cells come out faster than the kit at small loads (a22oi_1 A1 to Y fall at 10 ps and 0.5 fF: 31.7 ps against 46.5 ps).
