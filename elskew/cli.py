@@ -53,6 +53,8 @@ def stage_liberty(cfg, args):
 
 
 def stage_run(cfg, args):
+    # start a fresh CPU ledger, so that elskew cpu speaks of this run alone
+    (_build(_sample(cfg, args.sample)) / "cpu.jsonl").unlink(missing_ok=True)
     stage_patterns(cfg, args)
     stage_sis(cfg, args)
     stage_liberty(cfg, args)
@@ -65,11 +67,13 @@ def stage_cpu(cfg, args):
     if not summary:
         raise ElskewError(f"{ledger} holds no ngspice run")
     total = 0.0
-    print(f"{'stage':<12} {'runs':>6} {'cached':>7} {'core-minutes':>13}")
+    print(f"{'stage':<12} {'runs':>6} {'cached':>7} {'transients':>11} {'core-minutes':>13} {'s per transient':>16}")
     for stage, entry in summary.items():
-        print(f"{stage:<12} {entry['runs']:>6} {entry['cached']:>7} {entry['core_minutes']:>13.2f}")
+        rate = entry["core_minutes"] * 60.0 / entry["points"] if entry["points"] else 0.0
+        print(f"{stage:<12} {entry['runs']:>6} {entry['cached']:>7} {entry['points']:>11} "
+              f"{entry['core_minutes']:>13.2f} {rate:>16.3f}")
         total += entry["core_minutes"]
-    print(f"{'total':<12} {'':>6} {'':>7} {total:>13.2f}")
+    print(f"{'total':<12} {'':>6} {'':>7} {'':>11} {total:>13.2f}")
     # whole commands, every process they started: an upper bound on their ngspice time
     for path in sorted((_build(sample) / "time").glob("*.txt")):
         fields = path.read_text().split()
@@ -77,7 +81,7 @@ def stage_cpu(cfg, args):
             minutes = (float(fields[-2]) + float(fields[-1])) / 60.0
         except (IndexError, ValueError):
             raise ElskewError(f"{path}: unparsed CPU time {path.read_text()!r}") from None
-        print(f"{'make ' + path.stem:<20} {'':>6} {minutes:>13.2f}  (whole command, all processes)")
+        print(f"{'make ' + path.stem:<38} {minutes:>13.2f}  (whole command, all its processes)")
 
 
 def stage_pending(cfg, args):

@@ -52,7 +52,11 @@ def render(template: str, **values) -> str:
 
 def vector(name: str, values) -> str:
     """A compose line for the .control block; ngspice drops continuation lines there, so it stays one line."""
-    return f"compose {name} values " + " ".join(f"{value:.6e}" for value in values)
+    items = [f"{value:.6e}" for value in values]
+    # compose makes a scalar of a lone value, which can't be indexed, so it is written twice
+    if len(items) == 1:
+        items *= 2
+    return f"compose {name} values " + " ".join(items)
 
 
 @lru_cache(maxsize=1)
@@ -71,7 +75,23 @@ INCLUDE = re.compile(r"^[ \t]*(?:\.inc(?:lude)?[ \t]+\"?([^\"\s]+)\"?|\.lib[ \t]
                      re.I | re.M)
 
 
-@lru_cache(maxsize=64)
+_DIGESTS: dict[tuple, tuple[str, list[Path]]] = {}
+
+
+def _digest_one(path: Path) -> tuple[str, list[Path]]:
+    """Digest of one file and the files it names, kept while its size and time stamp hold."""
+    if not path.is_file():
+        raise ElskewError(f"included file {path} is missing")
+    status = path.stat()
+    stamp = (str(path), status.st_mtime_ns, status.st_size)
+    if stamp not in _DIGESTS:
+        data = path.read_bytes()
+        named = [(path.parent / (match.group(1) or match.group(2))).resolve()
+                 for match in INCLUDE.finditer(data.decode(errors="replace"))]
+        _DIGESTS[stamp] = (hashlib.sha256(data).hexdigest(), named)
+    return _DIGESTS[stamp]
+
+
 def _file_digests(path: Path) -> tuple[tuple[str, str], ...]:
     """Digest of a file and of every file it includes, recursively."""
     seen, pending, out = set(), [path], []
@@ -80,12 +100,9 @@ def _file_digests(path: Path) -> tuple[tuple[str, str], ...]:
         if current in seen:
             continue
         seen.add(current)
-        if not current.is_file():
-            raise ElskewError(f"included file {current} is missing")
-        data = current.read_bytes()
-        out.append((str(current), hashlib.sha256(data).hexdigest()))
-        for match in INCLUDE.finditer(data.decode(errors="replace")):
-            pending.append((current.parent / (match.group(1) or match.group(2))).resolve())
+        digest, named = _digest_one(current)
+        out.append((str(current), digest))
+        pending += named
     return tuple(sorted(out))
 
 
@@ -134,10 +151,10 @@ class Ledger:
         self.path = Path(path)
         self.lock = threading.Lock()
 
-    def add(self, stage: str, run: str, seconds: float, cached: bool) -> None:
+    def add(self, stage: str, run: str, points: int, seconds: float, cached: bool) -> None:
         self.path.parent.mkdir(parents=True, exist_ok=True)
         with self.lock, open(self.path, "a") as handle:
-            handle.write(json.dumps({"stage": stage, "run": run, "cpu_s": round(seconds, 3),
+            handle.write(json.dumps({"stage": stage, "run": run, "points": points, "cpu_s": round(seconds, 3),
                                      "cached": cached}) + "\n")
 
 
@@ -145,12 +162,16 @@ def summarise(path: Path) -> dict[str, dict[str, float]]:
     out: dict[str, dict[str, float]] = {}
     if not Path(path).is_file():
         return out
-    for line in Path(path).read_text().splitlines():
-        entry = json.loads(line)
-        stage = out.setdefault(entry["stage"], {"runs": 0, "cached": 0, "core_minutes": 0.0})
-        stage["runs"] += 1
-        stage["cached"] += int(entry["cached"])
-        stage["core_minutes"] += entry["cpu_s"] / 60.0
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        try:
+            entry = json.loads(line)
+            stage = out.setdefault(entry["stage"], {"runs": 0, "cached": 0, "points": 0, "core_minutes": 0.0})
+            stage["runs"] += 1
+            stage["cached"] += int(entry["cached"])
+            stage["points"] += 0 if entry["cached"] else int(entry["points"])
+            stage["core_minutes"] += float(entry["cpu_s"]) / 60.0
+        except (ValueError, KeyError, TypeError):
+            raise ElskewError(f"{path}:{number}: unparsed ledger line {line!r}") from None
     return out
 
 
@@ -197,7 +218,7 @@ def jobs() -> int:
         if not value.isdigit() or int(value) < 1:
             raise ElskewError(f"ELSKEW_JOBS must be a whole number above 0, not {value!r}")
         return int(value)
-    return os.cpu_count() or 1
+    return len(os.sched_getaffinity(0)) or 1
 
 
 def run_all(decks: list[Deck], build: Path, stage: str, cache_dir: Path,
@@ -224,7 +245,7 @@ def run_all(decks: list[Deck], build: Path, stage: str, cache_dir: Path,
                 failures.append(str(error))
                 print(f"{stage}: [{done}/{len(order)}] {deck.name} FAILED", flush=True)
                 continue
-            ledger.add(stage, deck.name, seconds, cached)
+            ledger.add(stage, deck.name, deck.count, seconds, cached)
             results[deck.name] = rows
             note = "cached" if cached else f"{seconds:.1f} s"
             print(f"{stage}: [{done}/{len(order)}] {deck.name} {note}", flush=True)

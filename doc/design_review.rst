@@ -1,0 +1,106 @@
+Design review findings
+======================
+
+The architecture was reviewed before the first line of code, and its plan was read again in a second review.
+This page keeps each finding with its failing case, the fix, and the test or run that covers it.
+Where the part is not built yet, the finding names the row of ``signoff/pending`` that holds it, and the rule that the part must follow when it is built.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - high
+     - The min library's a22oi A1 to Y fall holds the MIS bottom, far below any single-input run. Judged together with the max library under one glob, signoff's arcs check fails it, and a missed delay can't be pending in kind models.
+     - Separate configurations with explicit file names. The min configuration lets arcs accept the fastest side state, and lists each MIS arc as a ``tool:`` row with bench minlib standing in.
+     - Not built: ``design:config:elskew-min``, ``design:config:ci-min``, ``design:stage:min-library``. ``signoff/ci.toml`` already names its library file explicitly. ``elskew pending`` refuses any row on arcs that is not a ``tool:`` row.
+   * - 2
+     - high
+     - A search that stops on an arm of the V gives a slower bottom, the min library falls back to the fastest side state, and a playback at the stored skew agrees with it, so nothing fails.
+     - Bench minlib finds its own least delay by a dense direct skew sweep of every pattern containing the arc plus every side state, and compares both signs.
+     - Not built: ``design:bench:minlib``, ``design:fault:max_over_skew``.
+   * - 3
+     - high
+     - Without the S term a22oi has 52 delay patterns instead of 10, but the extra patterns' least delay lies within 2 ps of the fastest side state, so the min library shows no value miss.
+     - The pattern test compares the extractor with a brute force; bench patterns simulates every extracted pattern and every rejected toggle and counts patterns without a V.
+     - ``tests/test_patterns.py`` (fails with 52 patterns under the patch) and the ``drop_s_term`` fault of ``signoff/ci.toml``. The bench is not built: ``design:bench:patterns``, ``design:fault:drop_s_term/bench``.
+   * - 4
+     - high
+     - A hold slack of twice the speed-up leaves a 10 % bound smaller than the clock-to-Q error allowed by its own bound, and a latency fixed at tt gives negative slack at ff.
+     - Latency per corner so that the ngspice slack is five to eight times the speed-up, path loads and slews on grid points, bisection to 0.5 ps.
+     - Not built: ``design:stage:hold``, ``design:bench:hold``.
+   * - 5
+     - high
+     - Glitch over a 7 × 7 × 7 grid with 9 skews is 3,087 transients per pattern, beyond any budget.
+     - A named glitch grid of 3 × 3 × 3 points and 13 skews; CI uses one load.
+     - Not built: ``design:stage:glitch``. The grid is named in ``elskew.toml`` under ``[glitch]``.
+   * - 6
+     - high
+     - Each fault copies the project and rebuilds everything; the PMOS patch misses the cache for every a22oi deck.
+     - Each fault's build regenerates only what its failing check reads.
+     - The PMOS fault builds with ``make fault-sis``, which re-simulates only the A2 arcs of a22oi_1 on the grid of the CI build (``[sample.fault]``) and rewrites the library; the drop-S fault runs the pattern test and builds nothing. Both are caught in ``signoff run signoff/ci.toml``.
+   * - 7
+     - medium
+     - The plan's own rates give a larger budget than its table, and the full job takes about 15 core-hours.
+     - Budget table rebuilt per stage; the full job is the first performance target.
+     - ``.ci/run`` prints the core-minutes of every stage (``elskew cpu``). The full job is not run yet: ``design:budget:full-job``.
+   * - 8
+     - medium
+     - A ``.control`` loop keeps every transient, so a few thousand points per process exhaust memory.
+     - Save only the measured nodes and ``destroy all`` after each point.
+     - ``elskew/decks/sis.sp``; the memory test of ``tests/test_spice.py`` runs 200 points with and without ``destroy all``.
+   * - 9
+     - medium
+     - The kit grids of tt and ss share one point, so a comparison of two corners keys most figures as present on one side only.
+     - A fixed list of points in ``elskew.toml`` that every configuration simulates directly.
+     - Not built: ``design:stage:regress``.
+   * - 10
+     - medium
+     - Glitch width jumps by 60 ps where the height crosses the region boundary under reltol noise, and Eq. 3.15 assumes 10 % to 90 % slews.
+     - Width only in R2 and R3, ramp time slew / 0.6, a one-point hand check.
+     - Not built: ``design:stage:glitch``.
+   * - 11
+     - medium
+     - A skew span of 1.5 slews plus the intrinsic delay reaches no arm of the V at 88.8 fF, where the V of a22oi is 500 ps wide.
+     - Span from the SIS delay of the point; outer points off the arms by more than the bound are an error.
+     - Not built: ``design:stage:mis``.
+   * - 12
+     - medium
+     - A failed ``meas`` inside the loop still echoes its line with an empty field, which a line count accepts.
+     - An empty or non-numeric field is unparsed and fails the run.
+     - ``elskew.spice.parse``; ``tests/test_spice.py`` checks it on text and on a real ngspice run with a failing ``meas``.
+
+Second review
+-------------
+
+The second review read the plan and the specification without simulating.
+Each case below held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 34 28
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - Refinement adds rows and columns to the SIS tables, but MIS bottoms are planned only at the kit's 49 points, so the min library would write the optimistic SIS delay at every added point, and bench minlib, at one point per table, would not see it. The SIS stage of the CI build does add rows: a22oi_1 goes from 7 × 7 to 13 × 13, with three slews added between 0.65 and 1.5 ns.
+     - The min library needs a MIS bottom at every final table point and fails when one is missing; its grid is refined on the min surface too; bench minlib checks the added rows and the last interval of both axes.
+     - Not built. The rule stands in ``design:stage:min-library`` and ``design:bench:minlib``.
+   * - 2
+     - No figure checks the setup tables, or hold for rising data: a writer that swaps rise_constraint and fall_constraint, or halves setup, would pass every check.
+     - A specification row that compares setup and hold, for both data edges, with an independent direct ngspice search at one point with unequal data and clock slews.
+     - Not built: ``design:bench:constraints``.
+   * - 3
+     - A configuration can't name its own device models, so a comparison of two model versions simulates the same files on both sides and stops as identical.
+     - Each configuration names its own kit root or model file; identical configurations are found from the deck text plus the digests of every included file.
+     - Not built: ``design:stage:regress``. The run cache already keys each deck on the digests of every file the model library includes, recursively (``elskew.spice.deck_key``, tested in ``tests/test_spice.py``).
