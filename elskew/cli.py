@@ -30,7 +30,7 @@ def stage_patterns(cfg, args):
     extracted = []
     for corner in sample["corners"][:1]:
         for cell in sample["cells"]:
-            found = patterns.extract(cfg, corner, cell, cache_dir=_build(sample) / "kit")
+            found = patterns.extract(cfg, corner, cell)
             patterns.write_json(found, _build(sample) / "patterns" / f"{cell}.json")
             extracted.append(found)
             print(f"patterns: {cell}: {len(found.delay)} delay, {len(found.glitch)} glitch", flush=True)

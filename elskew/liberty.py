@@ -95,9 +95,16 @@ def cell_lines(data: dict, kit_cell: kit.KitCell, template: str, pick: str) -> l
                          entry["sense"]) for entry in data["runs"]]
     results = {run: {(p[0], p[1]): (p[2], p[3]) for p in entry["points"]}
                for run, entry in zip(cell_runs, data["runs"])}
+    index_1, index_2 = data["index_1"], data["index_2"]
+
+    # every side state must hold every table point, or the pick over states is not over all of them
+    for run in cell_runs:
+        missing = [(s, c) for s in index_1 for c in index_2 if (s, c) not in results[run]]
+        if missing:
+            raise ElskewError(f"{kit_cell.name} {run.name}: no simulated value at slew {missing[0][0]} ns, "
+                              f"load {missing[0][1]} pF")
     surfaces = sis.slowest(cell_runs, results) if pick == "slowest" else sis.fastest(cell_runs, results)
     output, function = next(iter(kit_cell.outputs.items()))
-    index_1, index_2 = data["index_1"], data["index_2"]
 
     lines = [f'    cell ("{kit_cell.name}") {{', f"        area : {_number(kit_cell.area)};"]
     for name, kind in PG_PINS:
@@ -137,9 +144,9 @@ def write(cfg: dict, corner_name: str, cells: list[str], build: Path, kind: str,
     if kind not in ("max", "min"):
         raise ElskewError(f"library kind must be max or min, not {kind}")
     corner = config.corner(cfg, corner_name)
-    library = kit.read_library(cfg, corner_name, cache_dir=Path(build) / "kit")
+    library = kit.read_library(cfg, corner_name)
     header_corner = corner.header_from or corner_name
-    kit_header = kit.read_library(cfg, header_corner, cache_dir=Path(build) / "kit").header
+    kit_header = kit.read_library(cfg, header_corner).header
     data, templates = {}, {}
     for cell in cells:
         path = sis.result_path(build, corner_name, cell)

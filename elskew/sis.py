@@ -269,7 +269,7 @@ def characterise(cfg: dict, sample: dict, build: Path, cache_dir: Path) -> list[
     written = []
     for corner_name in sample["corners"]:
         corner = config.corner(cfg, corner_name)
-        library = kit.read_library(cfg, corner_name, cache_dir=Path(build) / "kit")
+        library = kit.read_library(cfg, corner_name)
         for cell_name in sample["cells"]:
             cell = library.cell(cell_name)
             path = result_path(build, corner_name, cell_name)
