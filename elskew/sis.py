@@ -247,9 +247,13 @@ def measure_capacitance(cfg, corner, cell, subckt, header, build, cache_dir, pin
         decks.append(item)
         plans[item.name] = run.pin
     rows = spice.run_all(decks, build, "cap", cache_dir)
+    return capacitance_table([(name, pin, rows[name][0]) for name, pin in plans.items()], vdd)
+
+
+def capacitance_table(charges, vdd: float) -> dict[str, dict[str, float]]:
+    """Charge over swing in pF per pin, the largest over its side states; charges holds (run, pin, row)."""
     out: dict[str, dict[str, float]] = {}
-    for name, pin in plans.items():
-        row = rows[name][0]
+    for name, pin, row in charges:
         if row["qrise"] <= 0 or row["qfall"] <= 0:
             raise ElskewError(f"{name}: input charge is not positive ({row['qrise']:.3g}, {row['qfall']:.3g})")
         entry = out.setdefault(pin, {"rise_capacitance": 0.0, "fall_capacitance": 0.0})

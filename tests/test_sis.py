@@ -190,3 +190,21 @@ def test_one_point_deck(cfg, kit_library, tmp_path):
     delay, _ = sis.measured(run, rows[0], deck.name)
     print(f"delay {delay * 1e3:.3f} ps")
     assert 0.1 < delay < 0.4
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_capacitance_takes_the_largest_state(order):
+    # one side state has the larger rise charge, the other the larger fall charge
+    charges = [("state0", "A1", {"qrise": 3.6e-15, "qfall": 3.0e-15, "vend": 0.0}),
+               ("state1", "A1", {"qrise": 3.2e-15, "qfall": 3.4e-15, "vend": 0.0})][::order]
+    table = sis.capacitance_table(charges, 1.8)
+    print(f"order {order}: {table}")
+    assert table["A1"]["rise_capacitance"] == pytest.approx(0.002)
+    assert table["A1"]["fall_capacitance"] == pytest.approx(3.4e-15 / 1.8 * 1e12)
+    assert table["A1"]["capacitance"] == pytest.approx(0.5 * (0.002 + 3.4e-15 / 1.8 * 1e12))
+
+
+def test_capacitance_refuses_negative_charge():
+    print("a negative charge is a swapped sign, never a capacitance")
+    with pytest.raises(ElskewError, match="not positive"):
+        sis.capacitance_table([("state0", "A1", {"qrise": -3.6e-15, "qfall": 3.0e-15, "vend": 0.0})], 1.8)
