@@ -40,7 +40,7 @@ signoff-ci:
 check: test ci-lib signoff-ci
 
 # what the PMOS fault rebuilds: the A2 arcs of a22oi_1 and the library
-fault-sis: install
+fault-sis:
 	$(ELSKEW) sis --sample fault
 	$(ELSKEW) liberty --sample fault
 
