@@ -158,7 +158,7 @@ def fastest(cell_runs, results):
 
 def characterise_cell(cfg: dict, corner: config.Corner, cell: kit.KitCell, header: dict, build: Path,
                       cache_dir: Path, pins: list[str] | None = None, previous: dict | None = None) -> dict:
-    """Simulate every run of a cell on the kit grid, refining where a centre misses."""
+    """Simulate every run of a cell on the kit grid, refining where a midpoint misses."""
     subckt = kit.netlist_text(cfg, cell.name)
     cell_runs = runs(cell)
     settings = cfg["sis"]
@@ -169,6 +169,7 @@ def characterise_cell(cfg: dict, corner: config.Corner, cell: kit.KitCell, heade
         index_1, index_2 = (sorted({tables.key(value, 0)[0] for value in axis}) for axis in kit.grid(cell))
         rounds = 1 + settings["refine_rounds"]
     selected = [run for run in cell_runs if pins is None or run.pin in pins]
+    worst, round_number = None, 0
     if not selected:
         raise ElskewError(f"{cell.name}: no arc of pins {pins}")
     results: dict[Run, dict] = {run: {} for run in selected}
@@ -182,7 +183,7 @@ def characterise_cell(cfg: dict, corner: config.Corner, cell: kit.KitCell, heade
                 item = deck(cfg, corner, cell, subckt, run, todo, header)
                 decks.append(item)
                 plans[item.name] = (run, todo)
-        rows = spice.run_all(decks, build, f"sis", cache_dir) if decks else {}
+        rows = spice.run_all(decks, build, "sis", cache_dir) if decks else {}
         for name, (run, todo) in plans.items():
             for point, row in zip(todo, rows[name]):
                 results[run][point] = measured(run, row, f"{name} at {point}")
@@ -190,12 +191,13 @@ def characterise_cell(cfg: dict, corner: config.Corner, cell: kit.KitCell, heade
             break
 
         # refine on the slowest side state, which the max library carries
-        missed = []
+        errors = []
         for surface in slowest(selected, results).values():
             for quantity in (0, 1):
                 values = {point: value[quantity] for point, value in surface.items()}
-                missed += tables.misses(index_1, index_2, values, settings["bound_pct"],
-                                        settings["bound_ps"], settings["refine_share"])
+                errors += tables.misses(index_1, index_2, values, settings["bound_pct"], settings["bound_ps"], 0.0)
+        worst = max((error for _, _, error in errors), default=0.0)
+        missed = [item for item in errors if item[2] > settings["refine_share"]]
         if not missed or round_number == rounds - 1:
             break
         add_1, add_2 = tables.splits(index_1, index_2, missed)
@@ -203,7 +205,7 @@ def characterise_cell(cfg: dict, corner: config.Corner, cell: kit.KitCell, heade
             print(f"sis: {cell.short}: index would pass {settings['max_index']} points; refinement stops", flush=True)
             break
         print(f"sis: {cell.short}: round {round_number + 1} adds {len(add_1)} slews and {len(add_2)} loads "
-              f"(worst midpoint {max(error for _, _, error in missed):.2f} of the bound)", flush=True)
+              f"(worst midpoint {worst:.2f} of the bound)", flush=True)
         index_1 = sorted(set(index_1) | add_1)
         index_2 = sorted(set(index_2) | add_2)
 
@@ -211,6 +213,8 @@ def characterise_cell(cfg: dict, corner: config.Corner, cell: kit.KitCell, heade
                                       [pin for pin in cell.inputs if pins is None or pin in pins])
     return {
         "cell": cell.name, "corner": corner.name, "index_1": index_1, "index_2": index_2,
+        # worst bilinear miss over every midpoint of the slowest side state, as a share of the arc bound
+        "refinement": {"rounds": round_number + 1, "worst_midpoint": worst},
         "runs": [{"pin": run.pin, "state": dict(run.state), "in_edge": run.in_edge, "out_edge": run.out_edge,
                   "sense": run.sense,
                   "points": [[s, c, *results[run][(s, c)]] for s, c in sorted(results[run])]}
@@ -287,11 +291,14 @@ def characterise(cfg: dict, sample: dict, build: Path, cache_dir: Path) -> list[
                 previous = json.loads(path.read_text())
             data = characterise_cell(cfg, corner, cell, library.header, build, cache_dir, pins, previous)
             if previous is not None:
+                data["refinement"] = previous["refinement"]
                 kept = [entry for entry in previous["runs"] if entry["pin"] not in pins]
                 data["runs"] = kept + data["runs"]
                 data["capacitance"] = {**previous["capacitance"], **data["capacitance"]}
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(json.dumps(data, indent=1))
             written.append(path)
-            print(f"sis: wrote {path}", flush=True)
+            worst = data["refinement"]["worst_midpoint"]
+            print(f"sis: wrote {path}: index {len(data['index_1'])} x {len(data['index_2'])}, worst midpoint "
+                  f"{'not checked' if worst is None else f'{worst:.2f} of the bound'}", flush=True)
     return written
