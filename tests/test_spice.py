@@ -91,30 +91,20 @@ def test_deck_key_text(tmp_path):
     assert spice.deck_key(edited) != spice.deck_key(deck)
 
 
-def test_deck_key_include_edit(tmp_path):
+@pytest.mark.parametrize("name, old, new, fresh", [
+    ("rc_load.inc", "r2 out mid 100", "r2 out mid 200", False),
+    ("rc_cap.inc", "c1 top 0 100f", "c1 top 0 120f", True),
+])
+def test_deck_key_include_edit(tmp_path, name, old, new, fresh):
     deck = _rc_deck(tmp_path)
     before = spice.deck_key(deck)
 
-    # edit the included file and key again
-    print("edit the load resistor of the included file")
-    load = tmp_path / "rc_load.inc"
-    load.write_text(load.read_text().replace("r2 out mid 100", "r2 out mid 200"))
-    after = spice.deck_key(deck)
-    print(f"key before {before[:12]}, after {after[:12]}")
-    assert after != before
-
-
-def test_deck_key_include_fresh_process(tmp_path):
-    deck = _rc_deck(tmp_path)
-    before = spice.deck_key(deck)
-
-    # edit the file that the included file includes
-    print("edit the capacitor of the nested include")
-    cap = tmp_path / "rc_cap.inc"
-    cap.write_text(cap.read_text().replace("c1 top 0 100f", "c1 top 0 120f"))
-
-    # a new process starts with an empty digest cache
-    spice._DIGESTS.clear()
+    # edit an included file, or the file it includes, and key again
+    print(f"edit {name}: {old} -> {new}{' in a new process' if fresh else ''}")
+    path = tmp_path / name
+    path.write_text(path.read_text().replace(old, new))
+    if fresh:
+        spice._DIGESTS.clear()
     after = spice.deck_key(deck)
     print(f"key before {before[:12]}, after {after[:12]}")
     assert after != before
