@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The architecture was reviewed before the first line of code, and its plan was read again in a second review.
+Two readings of the architecture, before the code was written, found the cases below.
 This page keeps each finding with its failing case, the fix, and the test or run that covers it.
 Where the part is not built yet, the finding names the row of ``signoff/pending`` that holds it, and the rule that the part must follow when it is built.
 

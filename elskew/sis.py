@@ -178,14 +178,14 @@ def characterise_cell(cfg: dict, corner: config.Corner, cell: kit.KitCell, heade
         wanted = tables.grid_points(index_1, index_2)
         decks, plans = [], {}
         for run in selected:
-            todo = [point for point in wanted if point not in results[run]]
-            if todo:
-                item = deck(cfg, corner, cell, subckt, run, todo, header)
+            new_points = [point for point in wanted if point not in results[run]]
+            if new_points:
+                item = deck(cfg, corner, cell, subckt, run, new_points, header)
                 decks.append(item)
-                plans[item.name] = (run, todo)
+                plans[item.name] = (run, new_points)
         rows = spice.run_all(decks, build, "sis", cache_dir) if decks else {}
-        for name, (run, todo) in plans.items():
-            for point, row in zip(todo, rows[name]):
+        for name, (run, new_points) in plans.items():
+            for point, row in zip(new_points, rows[name]):
                 results[run][point] = measured(run, row, f"{name} at {point}")
         if previous is not None:
             break

@@ -12,6 +12,6 @@ def cfg():
 
 @pytest.fixture(scope="session")
 def kit_library(cfg, tmp_path_factory):
-    # read once per session into a fresh cache, because the first read takes about 7 s
+    # read once per test run into a fresh cache, because the first read takes about 7 s
     print("read kit Liberty at tt")
     return kit.read_library(cfg, "tt", cache_dir=tmp_path_factory.mktemp("kit"))

@@ -38,7 +38,7 @@ def _surface(function) -> dict:
 ], ids=["inside", "last interval", "grid point", "last corner", "past the end", "before the start"])
 def test_bilinear(x, y, expected):
     value = tables.bilinear(SLEWS, LOADS, VALUES, x, y)
-    print(f"bilinear at ({x}, {y}) = {value}, by hand {expected}")
+    print(f"bilinear at ({x}, {y}) = {value}, expected {expected}")
     assert value == pytest.approx(expected, abs=1e-12)
 
 
