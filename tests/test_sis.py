@@ -1,6 +1,7 @@
 # Single-input switching tests
 
 import math
+import re
 import subprocess
 from collections import defaultdict
 from pathlib import Path
@@ -208,3 +209,25 @@ def test_capacitance_refuses_negative_charge():
     print("a negative charge is a swapped sign, never a capacitance")
     with pytest.raises(ElskewError, match="not positive"):
         sis.capacitance_table([("state0", "A1", {"qrise": -3.6e-15, "qfall": 3.0e-15, "vend": 0.0})], 1.8)
+
+
+@pytest.mark.parametrize("stop_ns, settles", [(0.03, False), (0.04, True)])
+def test_stop_time_retries(cfg, kit_library, tmp_path, stop_ns, settles):
+    # at 10 ps and 0.5 fF, Y passes 80 % at about 0.135 ns and 90 % at about 0.16 ns; three tries double
+    # the first stop time twice, so 0.04 ns ends at 0.16 ns and settles, while 0.03 ns ends at 0.12 ns
+    corner = config.corner(cfg, "tt")
+    cell = kit_library.cell(A22OI)
+    run = _a1_run(cell, "fall")
+    deck = sis.deck(cfg, corner, cell, kit.netlist_text(cfg, A22OI), run, [(0.01, 0.0005)], kit_library.header)
+    deck.text = re.sub(r"compose stops values .*", f"compose stops values {stop_ns}n {stop_ns}n", deck.text)
+    deck.name = f"retry_{stop_ns}"
+
+    print(f"first stop time {stop_ns} ns, expect {'a value' if settles else 'a failed run'}")
+    if settles:
+        rows, _, _ = spice.run_one(deck, tmp_path / "runs", tmp_path / "cache")
+        delay, _ = sis.measured(run, rows[0], deck.name)
+        assert rows[0]["vend"] > 0.9 * corner.vdd
+        assert 0.04 < delay < 0.07
+    else:
+        with pytest.raises(SimulationError):
+            spice.run_one(deck, tmp_path / "runs", tmp_path / "cache")
