@@ -24,7 +24,7 @@ You need the tools below on PATH, and `PDK_ROOT` pointing at the folder that hol
 | ngspice 45 | every simulation |
 | `signoff` | the project's sign-off of the written libraries; only a last line of `SIGNOFF PASS` is signed off |
 | OpenSTA (`sta`) and Yosys | read by `signoff` to check the libraries |
-| Python 3.11 | the package, with sympy, numpy, rich and liberty-parser from PyPI |
+| Python 3.11 | the package, with sympy and liberty-parser from PyPI, and pytest for the tests |
 
 Two commands do all the set-up and the work.
 Each installs the package and its Python dependencies on first use.
