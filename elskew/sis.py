@@ -201,8 +201,13 @@ def characterise_cell(cfg: dict, corner: config.Corner, cell: kit.KitCell, heade
         if not missed or round_number == rounds - 1:
             break
         add_1, add_2 = tables.splits(index_1, index_2, missed)
-        if len(index_1) + len(add_1) > settings["max_index"] or len(index_2) + len(add_2) > settings["max_index"]:
-            print(f"sis: {cell.short}: index would pass {settings['max_index']} points; refinement stops", flush=True)
+        room_1, room_2 = settings["max_index"] - len(index_1), settings["max_index"] - len(index_2)
+        if len(add_1) > room_1 or len(add_2) > room_2:
+            print(f"sis: {cell.short}: index would pass {settings['max_index']} points; the worst misses "
+                  f"take the room left", flush=True)
+            add_1 = tables.strongest(add_1, missed, 0, room_1)
+            add_2 = tables.strongest(add_2, missed, 1, room_2)
+        if not add_1 and not add_2:
             break
         print(f"sis: {cell.short}: round {round_number + 1} adds {len(add_1)} slews and {len(add_2)} loads "
               f"(worst midpoint {worst:.2f} of the bound)", flush=True)

@@ -1,7 +1,6 @@
 # Table lookup and grid refinement
 
 import bisect
-import math
 
 from . import ElskewError
 
@@ -89,10 +88,9 @@ def splits(index_1, index_2, missed) -> tuple[set[float], set[float]]:
     return add_1, add_2
 
 
-def worst(errors) -> float:
-    values = list(errors)
-    if not values:
-        return 0.0
-    if any(math.isnan(value) for value in values):
-        raise ElskewError("an error figure is not a number")
-    return max(values)
+def strongest(values: set[float], missed, axis: int, room: int) -> set[float]:
+    """The values, at most room of them, whose worst miss is largest; ties go to the smaller value."""
+    if room <= 0:
+        return set()
+    score = {value: max(item[2] for item in missed if item[axis] == value) for value in values}
+    return set(sorted(values, key=lambda value: (-score[value], value))[:room])

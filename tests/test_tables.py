@@ -119,3 +119,22 @@ def test_bound(value, expected):
     result = tables.bound(value, PCT, PS)
     print(f"bound of {value} ns is {result} ns")
     assert result == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_strongest_takes_the_worst_misses(order):
+    # slew 0.2 misses most through a centre, slew 0.6 through its own edge midpoint
+    missed = [(0.2, 0.005, 3.0), (0.6, 0.002, 1.5), (0.9, 0.002, 0.7), (0.6, 0.005, 0.9)][::order]
+    values = {0.2, 0.6, 0.9}
+    print(f"order {order}")
+    assert tables.strongest(values, missed, 0, 1) == {0.2}
+    assert tables.strongest(values, missed, 0, 2) == {0.2, 0.6}
+    assert tables.strongest(values, missed, 0, 5) == values
+    assert tables.strongest(values, missed, 0, 0) == set()
+    assert tables.strongest({0.002, 0.005}, missed, 1, 1) == {0.005}
+
+
+def test_strongest_breaks_ties_by_value():
+    missed = [(0.6, 0.002, 1.0), (0.2, 0.002, 1.0)]
+    print("equal misses: the smaller slew first")
+    assert tables.strongest({0.2, 0.6}, missed, 0, 1) == {0.2}
