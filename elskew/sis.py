@@ -137,23 +137,28 @@ def measured(run: Run, row: dict, where: str) -> tuple[float, float]:
 
 
 def _surfaces(cell_runs, results, pick):
-    """Per (pin, sense, out_edge): point -> (delay, slew) of the side state that pick prefers."""
+    """Per (pin, sense, out_edge): point -> (delay, slew), each picked over the side states on its own.
+
+    The slew is not taken from the state that sets the delay: where two states swap places, that
+    slew jumps, and no table can interpolate a jump.
+    """
     groups: dict[tuple, dict] = {}
     for run in cell_runs:
         group = groups.setdefault((run.pin, run.sense, run.out_edge), {})
         for point, value in results[run].items():
             held = group.get(point)
-            if held is None or pick(value[0], held[0]):
-                group[point] = value
+            group[point] = value if held is None else (pick(value[0], held[0]), pick(value[1], held[1]))
     return groups
 
 
 def slowest(cell_runs, results):
-    return _surfaces(cell_runs, results, lambda new, held: new > held)
+    """The largest delay and the largest slew over the side states."""
+    return _surfaces(cell_runs, results, max)
 
 
 def fastest(cell_runs, results):
-    return _surfaces(cell_runs, results, lambda new, held: new < held)
+    """The least delay and the least slew over the side states."""
+    return _surfaces(cell_runs, results, min)
 
 
 def characterise_cell(cfg: dict, corner: config.Corner, cell: kit.KitCell, header: dict, build: Path,

@@ -71,13 +71,13 @@ def test_slowest_fastest(slow_first):
     slow = sis.Run("A1", (("A2", 1), ("B1", 0), ("B2", 0)), "fall", "rise", "negative_unate")
     fast = sis.Run("A1", (("A2", 1), ("B1", 1), ("B2", 0)), "fall", "rise", "negative_unate")
 
-    # the slower state has the sharper output edge, so a mixed pick shows
+    # the slower state has the sharper output edge, so delay and slew come from different states
     results = {slow: {point: (0.30, 0.08)}, fast: {point: (0.20, 0.12)}}
     order = [slow, fast] if slow_first else [fast, slow]
     print(f"pick from {[run.name for run in order]}")
     key = ("A1", "negative_unate", "rise")
-    assert sis.slowest(order, results)[key][point] == (0.30, 0.08)
-    assert sis.fastest(order, results)[key][point] == (0.20, 0.12)
+    assert sis.slowest(order, results)[key][point] == (0.30, 0.12)
+    assert sis.fastest(order, results)[key][point] == (0.20, 0.08)
 
 
 def test_measured():
