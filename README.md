@@ -10,7 +10,7 @@ This release builds the first slice of the flow:
 | --- | --- | --- |
 | patterns | reads each cell's output function from the kit Liberty and extracts every MIS delay and glitch pattern with a SAT enumeration over a Tseitin CNF | `build/<sample>/patterns/CELL.json`, `reports/patterns.md` |
 | sis | simulates every arc in every side state that sensitises it, on the kit's slew and load index plus the points that refinement adds, and measures input capacitance | `build/<sample>/sis/CORNER/CELL.json` |
-| liberty | writes the max library: the slowest side state of each arc | `build/<sample>/lib/CORNER/elskew_max.lib` |
+| liberty | writes the max library: the largest delay and the largest slew over the side states of each arc | `build/<sample>/lib/CORNER/elskew_max.lib` |
 
 MIS delay, glitch, the min library, the sequential cell, mapping, the hold path and the regression bench are not built yet.
 `signoff/pending` lists each of them, and every other part of the design that is still missing.
@@ -82,7 +82,11 @@ No value is ever filled in for a failed point.
 Each cell starts from the kit's 7 × 7 index of the corner.
 The stage simulates every grid point, every midpoint of a grid line and every cell centre.
 Where the bilinear value misses a simulated midpoint by more than half the arc bound (5 % or 2 ps), the midpoint's slew or load is added to the index, and the new points are simulated, for at most four rounds and 16 points an axis.
-Refinement follows the slowest side state, which the max library carries.
+Refinement follows the tables of the max library.
+Where an index would pass 16 points, the midpoints with the worst misses take the room that is left.
+
+The max library takes, at each point, the largest delay over the side states and, on its own, the largest slew.
+The slew is not taken from the state that sets the delay, because where two states swap places that slew jumps (in the SIS runs of the full job, maj3_1 B to X rise at tt jumps by 7 ps near 7.8 fF at 1.29 ns), and no table can interpolate a jump.
 
 Input capacitance is charge over swing: the charge drawn from the pin's source over a 0.1 ns edge with a 5 fF load, the largest over the side states that sensitise the pin.
 `capacitance` is the mean of the rise and fall values.
@@ -109,15 +113,32 @@ The faults are patches in `tests/faults/`, each planted by `signoff` in a copy o
 
 ## Results
 
-The figures below come from one run of `make check` on a clean clone at tt, on 19 December 2026.
+### CI sample
+
+The figures below come from one run of `.ci/run` on a clean clone at tt, on 19 December 2026, limited to two cores.
 The kit median error is the median of |elskew − kit| / kit over the entries that `signoff` compares, taken per cell from its `models/reference.tt.csv`.
 
 | Figure | a22oi_1 | xor2_1 |
 | --- | --- | --- |
 | final index (slews × loads) | 13 × 13 | 13 × 10 |
-| kit median error, all delays and slews | 8.65 % | 10.86 % |
-| kit median error, cell_rise and cell_fall | 4.71 % and 13.26 % | 9.80 % and 11.35 % |
-| kit median error, rise and fall transition | 10.68 % and 9.77 % | 10.22 % and 13.68 % |
+| worst midpoint after refinement, share of the arc bound | 0.37 | 0.49 |
+| kit median error, all delays and slews | CI_A22 | CI_XOR |
 
-Over both cells `signoff` reports a kit median error of 9.99 % of 4,784 entries (bound 25 %), and all 70 arcs items pass.
-The kit's tables come from extracted netlists and elskew simulates plain ones, so the cells come out faster than the kit at small loads (a22oi_1 A1 to Y fall at 10 ps and 0.5 fF: 31.7 ps against 46.5 ps).
+CI_SUMMARY
+
+### Full job
+
+`make lib` followed by `signoff run signoff/elskew.toml` characterised the nine combinational cells at all five corners on 19 December 2026, on eight cores, and ended in `SIGNOFF PASS`: 1,155 of 1,155 arcs items and all 45 logic items passed.
+Its runs were partly taken from the cache of earlier runs, so its time was not measured.
+The kit median error per cell, from `signoff`'s `models/reference.CORNER.csv`, is:
+
+| Corner | a22oi_1 | o211ai_2 | mux2i_1 | maj3_1 | nor3_4 | xor2_1 | nand2_1 | inv_1 | buf_1 | all (`signoff`) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 7.3 % | 9.9 % | 8.2 % | 14.5 % | 16.5 % | 10.9 % | 6.7 % | 11.0 % | 11.9 % | 10.6 % |
+| ss | 18.4 % | 19.8 % | 19.9 % | 23.6 % | 24.5 % | 13.6 % | 11.3 % | 15.6 % | 17.8 % | 18.0 % |
+| ff | 11.6 % | 9.0 % | 9.5 % | 11.7 % | 10.6 % | 10.4 % | 13.3 % | 14.5 % | 7.8 % | 11.4 % |
+
+The kit ships no Liberty at sf and fs, so those corners have no reference figure.
+The bound is 25 %, and nor3_4 at ss comes within 0.5 % of it.
+The kit's tables come from extracted netlists and elskew simulates plain ones, so the cells come out faster than the kit, most of all at ss and at small loads (a22oi_1 A1 to Y fall at tt, 10 ps and 0.5 fF: 31.7 ps against the kit's 46.5 ps).
+Every cell at every corner ended its refinement with its worst midpoint under the arc bound (largest: inv_1 at sf, 0.78 of the bound).
