@@ -122,9 +122,11 @@ The kit median error is the median of |elskew − kit| / kit over the entries th
 | --- | --- | --- |
 | final index (slews × loads) | 13 × 13 | 13 × 10 |
 | worst midpoint after refinement, share of the arc bound | 0.37 | 0.49 |
-| kit median error, all delays and slews | CI_A22 | CI_XOR |
+| kit median error, all delays and slews | 7.30 % | 10.86 % |
 
-CI_SUMMARY
+Over both cells `signoff run signoff/ci.toml` reports a kit median error of 9.30 % of 4,784 entries (bound 25 %), passes all 70 arcs items, and catches both faults (the PMOS fault as +41.7 % on the A2 to Y rise delay).
+`make check` took 15.4 minutes on two cores.
+The SIS stage spent 21.9 core-minutes on 18,800 transients (0.070 s each, model loading included), the input capacitance runs 1.2, `signoff` with its fault builds 3.9, and the tests 1.8.
 
 ### Full job
 
