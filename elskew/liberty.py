@@ -144,9 +144,9 @@ def write(cfg: dict, corner_name: str, cells: list[str], build: Path, kind: str,
     if kind not in ("max", "min"):
         raise ElskewError(f"library kind must be max or min, not {kind}")
     corner = config.corner(cfg, corner_name)
+    # a corner without a kit Liberty reads its header corner's file, so one read serves both
     library = kit.read_library(cfg, corner_name)
-    header_corner = corner.header_from or corner_name
-    kit_header = kit.read_library(cfg, header_corner).header
+    kit_header = library.header
     data, templates = {}, {}
     for cell in cells:
         path = sis.result_path(build, corner_name, cell)

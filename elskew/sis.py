@@ -104,8 +104,9 @@ def deck(cfg: dict, corner: config.Corner, cell: kit.KitCell, subckt: str, run: 
         low = vdd * header["slew_lower_threshold_pct_fall"] / 100.0
         high = vdd * header["slew_upper_threshold_pct_fall"] / 100.0
         settled = f"vend < {0.1 * vdd:.4f}"
-    if header["input_threshold_pct_rise"] != header["output_threshold_pct_rise"]:
-        raise ElskewError("input and output delay thresholds differ; the deck measures both at one level")
+    levels = {header[f"{side}_threshold_pct_{edge}"] for side in ("input", "output") for edge in ("rise", "fall")}
+    if len(levels) != 1:
+        raise ElskewError(f"delay thresholds differ ({sorted(levels)}); the deck measures every edge at one level")
     vectors = "\n".join([
         spice.vector("slews", [s * 1e-9 for s, _ in points]),
         spice.vector("loads", [c * 1e-12 for _, c in points]),

@@ -231,3 +231,12 @@ def test_stop_time_retries(cfg, kit_library, tmp_path, stop_ns, settles):
     else:
         with pytest.raises(SimulationError):
             spice.run_one(deck, tmp_path / "runs", tmp_path / "cache")
+
+
+def test_unequal_delay_thresholds_fail(cfg, kit_library):
+    corner = config.corner(cfg, "tt")
+    cell = kit_library.cell(A22OI)
+    header = {**kit_library.header, "output_threshold_pct_fall": 45.0}
+    print("a header whose fall output threshold differs from the others")
+    with pytest.raises(ElskewError, match="thresholds differ"):
+        sis.deck(cfg, corner, cell, kit.netlist_text(cfg, A22OI), _a1_run(cell, "rise"), [(0.1, 0.01)], header)
