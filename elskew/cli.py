@@ -39,9 +39,23 @@ def stage_patterns(cfg, args):
         print(f"patterns: wrote {args.report}", flush=True)
 
 
+def _characterise(cfg, sample) -> spice.Queue:
+    """Run the sample's stages on one queue of decks over every cell and corner."""
+    queue = spice.Queue(_build(sample), _cache())
+    sis.queue_sample(queue, cfg, sample, _build(sample))
+    queue.run()
+    return queue
+
+
+def _left_out(queue: spice.Queue) -> None:
+    failed = queue.failed()
+    if failed:
+        raise ElskewError(f"{len(failed)} cells and corners failed and are left out:\n  "
+                          + "\n  ".join(f"{cell} at {corner}: {reason}" for (corner, cell), reason in failed.items()))
+
+
 def stage_sis(cfg, args):
-    sample = _sample(cfg, args.sample)
-    sis.characterise(cfg, sample, _build(sample), _cache())
+    _left_out(_characterise(cfg, _sample(cfg, args.sample)))
 
 
 def stage_liberty(cfg, args):
@@ -53,11 +67,24 @@ def stage_liberty(cfg, args):
 
 
 def stage_run(cfg, args):
+    sample = _sample(cfg, args.sample)
     # start a fresh CPU ledger, so that elskew cpu speaks of this run alone
-    (_build(_sample(cfg, args.sample)) / "cpu.jsonl").unlink(missing_ok=True)
+    (_build(sample) / "cpu.jsonl").unlink(missing_ok=True)
     stage_patterns(cfg, args)
-    stage_sis(cfg, args)
-    stage_liberty(cfg, args)
+    queue = _characterise(cfg, sample)
+
+    # write each corner's libraries from the cells that finished; the others are listed
+    command = f"elskew liberty --sample {args.sample}"
+    done, failed = set(queue.done()), queue.failed()
+    for corner in sample["corners"]:
+        cells = [cell for cell in sample["cells"] if (corner, cell) in done]
+        left_out = {cell: reason for (where, cell), reason in failed.items() if where == corner}
+        if not cells:
+            print(f"liberty: no cell finished at {corner}; no library written", flush=True)
+            continue
+        for kind in args.kind:
+            liberty.write(cfg, corner, cells, _build(sample), kind, command, left_out)
+    _left_out(queue)
 
 
 def stage_cpu(cfg, args):

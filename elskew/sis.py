@@ -92,7 +92,7 @@ def sources(cell: kit.KitCell, run: Run, vdd: float) -> str:
 
 
 def deck(cfg: dict, corner: config.Corner, cell: kit.KitCell, subckt: str, run: Run,
-         points: list[tuple[float, float]], header: dict) -> spice.Deck:
+         points: list[tuple[float, float]], header: dict, round_number: int | None = None) -> spice.Deck:
     output, _ = truth(cell)
     vdd = corner.vdd
     half = vdd * header["output_threshold_pct_rise"] / 100.0
@@ -121,7 +121,8 @@ def deck(cfg: dict, corner: config.Corner, cell: kit.KitCell, subckt: str, run: 
         vectors=vectors, count=len(points), settled=settled, retries=RETRIES, half=f"{half:.4f}",
         low=f"{low:.4f}", high=f"{high:.4f}", in_edge=run.in_edge, out_edge=run.out_edge, tag=spice.TAG)
     cost = sum(stop_ns(s, c) / step_ns(s, c) for s, c in points)
-    return spice.Deck(name=f"{corner.name}/{cell.short}/{run.name}", text=text,
+    label = "" if round_number is None else f"round {round_number}/"
+    return spice.Deck(name=f"{corner.name}/{cell.short}/{label}{run.name}", text=text,
                       fields=["delay", "tlow", "thigh", "vend"], count=len(points),
                       includes=[kit.models_file(cfg)], cost=cost)
 
@@ -162,86 +163,134 @@ def fastest(cell_runs, results):
     return _surfaces(cell_runs, results, min)
 
 
-def characterise_cell(cfg: dict, corner: config.Corner, cell: kit.KitCell, header: dict, build: Path,
-                      cache_dir: Path, pins: list[str] | None = None, previous: dict | None = None) -> dict:
-    """Simulate every run of a cell on the kit grid, refining where a midpoint misses."""
-    subckt = kit.netlist_text(cfg, cell.name)
-    cell_runs = runs(cell)
-    settings = cfg["sis"]
-    if previous is not None:
-        index_1, index_2 = previous["index_1"], previous["index_2"]
-        rounds = 1
-    else:
-        index_1, index_2 = (sorted({tables.key(value, 0)[0] for value in axis}) for axis in kit.grid(cell))
-        rounds = 1 + settings["refine_rounds"]
-    selected = [run for run in cell_runs if pins is None or run.pin in pins]
-    worst, round_number = None, 0
-    if not selected:
-        raise ElskewError(f"{cell.name}: no arc of pins {pins}")
-    results: dict[Run, dict] = {run: {} for run in selected}
+class Refinement:
+    """SIS of one cell at one corner, as its own state on the build's queue.
 
-    for round_number in range(rounds):
-        wanted = tables.grid_points(index_1, index_2)
-        decks, plans = [], {}
-        for run in selected:
-            new_points = [point for point in wanted if point not in results[run]]
-            if new_points:
-                item = deck(cfg, corner, cell, subckt, run, new_points, header)
-                decks.append(item)
-                plans[item.name] = (run, new_points)
-        rows = spice.run_all(decks, build, "sis", cache_dir) if decks else {}
-        for name, (run, new_points) in plans.items():
-            for point, row in zip(new_points, rows[name]):
-                results[run][point] = measured(run, row, f"{name} at {point}")
+    Each round queues the decks of its new points and a step that reads them back. The step either
+    adds the rows and columns whose midpoints miss and queues the next round, or ends the refinement
+    and queues the step that writes the cell's SIS file; the later stages of the cell start from there.
+    """
+
+    def __init__(self, queue: spice.Queue, cfg: dict, corner: config.Corner, cell: kit.KitCell, header: dict,
+                 path: Path, pins: list[str] | None = None, previous: dict | None = None, then=()):
+        self.queue, self.cfg, self.corner, self.cell, self.header = queue, cfg, corner, cell, header
+        self.path, self.previous, self.then = Path(path), previous, list(then)
+        self.owner = (corner.name, cell.name)
+        self.subckt = kit.netlist_text(cfg, cell.name)
+        self.settings = cfg["sis"]
+        self.selected = [run for run in runs(cell) if pins is None or run.pin in pins]
+        if not self.selected:
+            raise ElskewError(f"{cell.name}: no arc of pins {pins}")
         if previous is not None:
-            break
+            self.index_1, self.index_2 = previous["index_1"], previous["index_2"]
+            self.rounds = 1
+        else:
+            self.index_1, self.index_2 = (sorted({tables.key(value, 0)[0] for value in axis})
+                                          for axis in kit.grid(cell))
+            self.rounds = 1 + self.settings["refine_rounds"]
+            # a file left by an earlier build must not stand in for a cell that fails now
+            self.path.unlink(missing_ok=True)
+        self.results: dict[Run, dict] = {run: {} for run in self.selected}
+        self.worst, self.round_number = None, 0
 
-        # refine on the slowest side state, which the max library carries
+        # queue the capacitance decks and the first round
+        # capacitance decks are short and the cell's SIS file waits for them, so they go first
+        queue.expect(self.owner)
+        pins_here = [pin for pin in cell.inputs if pins is None or pin in pins]
+        self.caps = [(queue.deck(item, "cap", self.owner, priority=self.rounds), pin)
+                     for item, pin in capacitance_decks(cfg, corner, cell, self.subckt, pins_here)]
+        self._queue_round([])
+
+    def _queue_round(self, needs: list) -> None:
+        wanted = tables.grid_points(self.index_1, self.index_2)
+        self.plans = []
+        for run in self.selected:
+            new_points = [point for point in wanted if point not in self.results[run]]
+            if new_points:
+                text = deck(self.cfg, self.corner, self.cell, self.subckt, run, new_points, self.header,
+                            self.round_number + 1)
+                # a later round carries its cell further, so it goes ahead of first rounds
+                item = self.queue.deck(text, "sis", self.owner, needs, priority=self.round_number)
+                self.plans.append((item, run, new_points))
+        name = f"{self.corner.name}/{self.cell.short}/round {self.round_number + 1}"
+        self.step = self.queue.step(name, "sis", self.owner, self._refine,
+                                    needs + [item for item, _, _ in self.plans])
+
+    def _refine(self) -> None:
+        for item, run, new_points in self.plans:
+            for point, row in zip(new_points, item.rows):
+                self.results[run][point] = measured(run, row, f"{item.name} at {point}")
+        if self.previous is not None or not self._split():
+            name = f"{self.corner.name}/{self.cell.short}/write"
+            self.queue.step(name, "sis", self.owner, self._write, [self.step] + [item for item, _ in self.caps])
+            return
+        self.round_number += 1
+        self._queue_round([self.step])
+
+    def _split(self) -> bool:
+        """Refine on the slowest side state, which the max library carries; False when refinement ends."""
+        settings = self.settings
         errors = []
-        for surface in slowest(selected, results).values():
+        for surface in slowest(self.selected, self.results).values():
             for quantity in (0, 1):
                 values = {point: value[quantity] for point, value in surface.items()}
-                errors += tables.misses(index_1, index_2, values, settings["bound_pct"], settings["bound_ps"], 0.0)
-        worst = max((error for _, _, error in errors), default=0.0)
+                errors += tables.misses(self.index_1, self.index_2, values, settings["bound_pct"],
+                                        settings["bound_ps"], 0.0)
+        self.worst = max((error for _, _, error in errors), default=0.0)
         missed = [item for item in errors if item[2] > settings["refine_share"]]
-        if not missed or round_number == rounds - 1:
-            break
-        add_1, add_2 = tables.splits(index_1, index_2, missed)
-        room_1, room_2 = settings["max_index"] - len(index_1), settings["max_index"] - len(index_2)
+        if not missed or self.round_number == self.rounds - 1:
+            return False
+        add_1, add_2 = tables.splits(self.index_1, self.index_2, missed)
+        room_1, room_2 = settings["max_index"] - len(self.index_1), settings["max_index"] - len(self.index_2)
         if len(add_1) > room_1 or len(add_2) > room_2:
-            print(f"sis: {cell.short}: index would pass {settings['max_index']} points; the worst misses "
-                  f"take the room left", flush=True)
+            print(f"sis: {self.corner.name}/{self.cell.short}: index would pass {settings['max_index']} points; "
+                  f"the worst misses take the room left", flush=True)
             add_1 = tables.strongest(add_1, missed, 0, room_1)
             add_2 = tables.strongest(add_2, missed, 1, room_2)
         if not add_1 and not add_2:
-            break
-        print(f"sis: {cell.short}: round {round_number + 1} adds {len(add_1)} slews and {len(add_2)} loads "
-              f"(worst midpoint {worst:.2f} of the bound)", flush=True)
-        index_1 = sorted(set(index_1) | add_1)
-        index_2 = sorted(set(index_2) | add_2)
+            return False
+        print(f"sis: {self.corner.name}/{self.cell.short}: round {self.round_number + 1} adds {len(add_1)} slews "
+              f"and {len(add_2)} loads (worst midpoint {self.worst:.2f} of the bound)", flush=True)
+        self.index_1 = sorted(set(self.index_1) | add_1)
+        self.index_2 = sorted(set(self.index_2) | add_2)
+        return True
 
-    capacitance = measure_capacitance(cfg, corner, cell, subckt, header, build, cache_dir,
-                                      [pin for pin in cell.inputs if pins is None or pin in pins])
-    return {
-        "cell": cell.name, "corner": corner.name, "index_1": index_1, "index_2": index_2,
-        # worst bilinear miss over every midpoint of the slowest side state, as a share of the arc bound
-        "refinement": {"rounds": round_number + 1, "worst_midpoint": worst},
-        "runs": [{"pin": run.pin, "state": dict(run.state), "in_edge": run.in_edge, "out_edge": run.out_edge,
-                  "sense": run.sense,
-                  "points": [[s, c, *results[run][(s, c)]] for s, c in sorted(results[run])]}
-                 for run in selected],
-        "capacitance": capacitance,
-    }
+    def _write(self) -> None:
+        capacitance = capacitance_table([(item.name, pin, item.rows[0]) for item, pin in self.caps], self.corner.vdd)
+        data = {
+            "cell": self.cell.name, "corner": self.corner.name, "index_1": self.index_1, "index_2": self.index_2,
+            # worst bilinear miss over every midpoint of the slowest side state, as a share of the arc bound
+            "refinement": {"rounds": self.round_number + 1, "worst_midpoint": self.worst},
+            "runs": [{"pin": run.pin, "state": dict(run.state), "in_edge": run.in_edge, "out_edge": run.out_edge,
+                      "sense": run.sense,
+                      "points": [[s, c, *self.results[run][(s, c)]] for s, c in sorted(self.results[run])]}
+                     for run in self.selected],
+            "capacitance": capacitance,
+        }
+        if self.previous is not None:
+            pins = {run.pin for run in self.selected}
+            data["refinement"] = self.previous["refinement"]
+            data["runs"] = [entry for entry in self.previous["runs"] if entry["pin"] not in pins] + data["runs"]
+            data["capacitance"] = {**self.previous["capacitance"], **capacitance}
+        self.path.parent.mkdir(parents=True, exist_ok=True)
+        partial = self.path.with_suffix(".part")
+        partial.write_text(json.dumps(data, indent=1))
+        partial.replace(self.path)
+        worst = data["refinement"]["worst_midpoint"]
+        print(f"sis: wrote {self.path}: index {len(self.index_1)} x {len(self.index_2)}, worst midpoint "
+              f"{'not checked' if worst is None else f'{worst:.2f} of the bound'}", flush=True)
+        for later in self.then:
+            later(self)
 
 
-def measure_capacitance(cfg, corner, cell, subckt, header, build, cache_dir, pins) -> dict:
-    """Input capacitance as charge over swing, the largest over the sensitising side states."""
+def capacitance_decks(cfg, corner, cell, subckt, pins) -> list[tuple[spice.Deck, str]]:
+    """One deck per input pin and sensitising side state, for charge over swing."""
     output, _ = truth(cell)
     vdd = corner.vdd
     slew, load = 0.1, 0.005
     ramp = slew / 0.6
     rise_at, fall_at = 0.1, 0.1 + ramp + 2.0
-    decks, plans = [], {}
+    out = []
     for run in runs(cell):
         if run.pin not in pins or run.in_edge != "rise":
             continue
@@ -257,12 +306,17 @@ def measure_capacitance(cfg, corner, cell, subckt, header, build, cache_dir, pin
             load=f"{load}p", tstep="2p", tstop=f"{fall_at + ramp + 2.0:.4f}n",
             rise_from="0", rise_to=f"{fall_at:.4f}n", fall_from=f"{fall_at:.4f}n",
             fall_to=f"{fall_at + ramp + 2.0:.4f}n", tag=spice.TAG)
-        item = spice.Deck(name=f"{corner.name}/{cell.short}/cap_{run.name}", text=text,
-                          fields=["qrise", "qfall", "vend"], count=1, includes=[kit.models_file(cfg)], cost=1.0)
-        decks.append(item)
-        plans[item.name] = run.pin
-    rows = spice.run_all(decks, build, "cap", cache_dir)
-    return capacitance_table([(name, pin, rows[name][0]) for name, pin in plans.items()], vdd)
+        out.append((spice.Deck(name=f"{corner.name}/{cell.short}/cap_{run.name}", text=text,
+                               fields=["qrise", "qfall", "vend"], count=1, includes=[kit.models_file(cfg)],
+                               cost=1.0), run.pin))
+    return out
+
+
+def measure_capacitance(cfg, corner, cell, subckt, header, build, cache_dir, pins) -> dict:
+    """Input capacitance as charge over swing, the largest over the sensitising side states."""
+    decks = capacitance_decks(cfg, corner, cell, subckt, pins)
+    rows = spice.run_all([item for item, _ in decks], build, "cap", cache_dir)
+    return capacitance_table([(item.name, pin, rows[item.name][0]) for item, pin in decks], corner.vdd)
 
 
 def capacitance_table(charges, vdd: float) -> dict[str, dict[str, float]]:
@@ -283,14 +337,13 @@ def result_path(build: Path, corner: str, cell: str) -> Path:
     return Path(build) / "sis" / corner / f"{cell}.json"
 
 
-def characterise(cfg: dict, sample: dict, build: Path, cache_dir: Path) -> list[Path]:
-    """SIS stage of a sample: every cell at every corner, or only the sample's pins on a prior build."""
-    written = []
+def queue_sample(queue: spice.Queue, cfg: dict, sample: dict, build: Path, then=()) -> list[Refinement]:
+    """Queue the SIS stage of a sample: every cell at every corner, or only the sample's pins on a prior build."""
+    states = []
     for corner_name in sample["corners"]:
         corner = config.corner(cfg, corner_name)
         library = kit.read_library(cfg, corner_name)
         for cell_name in sample["cells"]:
-            cell = library.cell(cell_name)
             path = result_path(build, corner_name, cell_name)
             previous, pins = None, None
             if "sis_pins" in sample:
@@ -300,16 +353,6 @@ def characterise(cfg: dict, sample: dict, build: Path, cache_dir: Path) -> list[
                 if not path.is_file():
                     raise ElskewError(f"{path} is missing; a pin sample rebuilds on a whole build")
                 previous = json.loads(path.read_text())
-            data = characterise_cell(cfg, corner, cell, library.header, build, cache_dir, pins, previous)
-            if previous is not None:
-                data["refinement"] = previous["refinement"]
-                kept = [entry for entry in previous["runs"] if entry["pin"] not in pins]
-                data["runs"] = kept + data["runs"]
-                data["capacitance"] = {**previous["capacitance"], **data["capacitance"]}
-            path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(json.dumps(data, indent=1))
-            written.append(path)
-            worst = data["refinement"]["worst_midpoint"]
-            print(f"sis: wrote {path}: index {len(data['index_1'])} x {len(data['index_2'])}, worst midpoint "
-                  f"{'not checked' if worst is None else f'{worst:.2f} of the bound'}", flush=True)
-    return written
+            states.append(Refinement(queue, cfg, corner, library.cell(cell_name), library.header, path, pins,
+                                     previous, then))
+    return states

@@ -1,6 +1,7 @@
 # ngspice runs, cache and worker pool
 
 import hashlib
+import heapq
 import json
 import math
 import os
@@ -10,7 +11,9 @@ import subprocess
 import sys
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor, as_completed
+from collections import deque
+from collections.abc import Callable
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
@@ -175,18 +178,14 @@ def summarise(path: Path) -> dict[str, dict[str, float]]:
     return out
 
 
-def _safe(name: str) -> str:
-    return re.sub(r"[^A-Za-z0-9_.=-]+", "_", name)
-
-
 def run_one(deck: Deck, runs_dir: Path, cache_dir: Path) -> tuple[list[dict[str, float]], float, bool]:
-    """Run one deck in its own folder, or take its rows from the cache."""
+    """Run one deck in the folder named by its cache key, or take its rows from the cache."""
     key = deck_key(deck)
     cached = cache_dir / f"{key}.json"
     if cached.is_file():
         return json.loads(cached.read_text()), 0.0, True
 
-    folder = runs_dir / _safe(deck.name)
+    folder = runs_dir / key
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
@@ -221,35 +220,185 @@ def jobs() -> int:
     return len(os.sched_getaffinity(0)) or 1
 
 
+@dataclass(eq=False)
+class Item:
+    """One queued piece of work: an ngspice deck, or a Python step run when its inputs are done."""
+    name: str
+    stage: str
+    owner: tuple[str, str]
+    needs: tuple["Item", ...] = ()
+    deck: Deck | None = None
+    step: Callable[[], None] | None = None
+    priority: int = 0
+    state: str = "waiting"
+    rows: list | None = None
+    reason: str = ""
+    unmet: int = 0
+
+
+class Queue:
+    """One queue of decks and steps over every cell, corner and stage of a build.
+
+    Items name their inputs when they are created. A deck runs on the worker pool as soon as its
+    inputs are done; a step runs in this thread and may queue more items. An item whose input failed
+    fails at once, and the run ends when every created item is done or failed.
+    """
+
+    def __init__(self, build: Path, cache_dir: Path, workers: int | None = None, runner=None):
+        self.build = Path(build)
+        self.cache_dir = Path(cache_dir)
+        self.workers = workers or jobs()
+        self.runner = runner or run_one
+        self.items: dict[str, Item] = {}
+        self.keys: dict[str, str] = {}
+        self.dependants: dict[int, list[Item]] = {}
+        self.ready: list[tuple] = []
+        self.steps: deque[Item] = deque()
+        # open items and failures per cell and corner
+        self.open: dict[tuple[str, str], int] = {}
+        self.broken: set[tuple[str, str]] = set()
+        self.events: list[tuple[str, str]] = []
+        self.ledger = Ledger(self.build / "cpu.jsonl")
+        self.count = 0
+
+    def expect(self, owner: tuple[str, str]) -> None:
+        """Count a cell and corner in the progress before its first item is queued."""
+        self.open.setdefault(owner, 0)
+
+    def done(self) -> list[tuple[str, str]]:
+        """The cells and corners whose every item is done."""
+        return [owner for owner, count in self.open.items() if count == 0 and owner not in self.broken]
+
+    def failed(self) -> dict[tuple[str, str], str]:
+        """Each failed cell and corner with the reason of its first failed item."""
+        out = {}
+        for item in self.items.values():
+            if item.state == "failed" and item.owner not in out:
+                out[item.owner] = f"{item.name}: {item.reason}"
+        return out
+
+    def deck(self, deck: Deck, stage: str, owner, needs=(), priority: int = 0) -> Item:
+        item = Item(name=deck.name, stage=stage, owner=owner, needs=tuple(needs), deck=deck, priority=priority)
+        key = deck_key(deck)
+        if key in self.keys:
+            return self._add(item, f"same deck text as {self.keys[key]}, so it would share its run folder")
+        self.keys[key] = item.name
+        return self._add(item)
+
+    def step(self, name: str, stage: str, owner, function: Callable[[], None], needs=()) -> Item:
+        return self._add(Item(name=name, stage=stage, owner=owner, needs=tuple(needs), step=function))
+
+    def _add(self, item: Item, refused: str = "") -> Item:
+        if item.name in self.items:
+            raise ElskewError(f"two queued items are named {item.name}")
+        unknown = [need.name for need in item.needs if self.items.get(need.name) is not need]
+        if unknown:
+            raise ElskewError(f"{item.name} needs {', '.join(unknown)}, which was never queued")
+        self.items[item.name] = item
+        self.open[item.owner] = self.open.get(item.owner, 0) + 1
+        if refused:
+            self._fail(item, refused)
+            return item
+        broken = next((need for need in item.needs if need.state == "failed"), None)
+        if broken is not None:
+            self._fail(item, f"input {broken.name} failed")
+            return item
+        item.unmet = sum(need.state != "done" for need in item.needs)
+        for need in item.needs:
+            if need.state != "done":
+                self.dependants.setdefault(id(need), []).append(item)
+        if item.unmet == 0:
+            self._release(item)
+        return item
+
+    def _release(self, item: Item) -> None:
+        item.state = "ready"
+        if item.deck is None:
+            self.steps.append(item)
+        else:
+            # the higher priority goes first, then the longest deck
+            self.count += 1
+            heapq.heappush(self.ready, (-item.priority, -item.deck.cost, self.count, item))
+
+    def _done(self, item: Item) -> None:
+        item.state = "done"
+        self.open[item.owner] -= 1
+        self.events.append(("done", item.name))
+        for dependant in self.dependants.pop(id(item), []):
+            if dependant.state == "waiting":
+                dependant.unmet -= 1
+                if dependant.unmet == 0:
+                    self._release(dependant)
+
+    def _fail(self, item: Item, reason: str) -> None:
+        item.state, item.reason = "failed", reason
+        self.events.append(("failed", item.name))
+        self.open[item.owner] -= 1
+        self.broken.add(item.owner)
+        print(f"{item.stage}: {item.name} FAILED: {reason}", flush=True)
+        for dependant in self.dependants.pop(id(item), []):
+            if dependant.state == "waiting":
+                self._fail(dependant, f"input {item.name} failed")
+
+    def _progress(self) -> str:
+        decks = [item for item in self.items.values() if item.deck is not None]
+        ended = sum(item.state in ("done", "failed") for item in decks)
+        text = f"[{ended}/{len(decks)} runs, cells and corners {len(self.done())}/{len(self.open)} done"
+        return text + (f", {len(self.broken)} failed]" if self.broken else "]")
+
+    def _run_step(self, item: Item) -> None:
+        item.state = "running"
+        try:
+            item.step()
+        except ElskewError as error:
+            self._fail(item, str(error))
+            return
+        self._done(item)
+
+    def run(self) -> None:
+        """Run until every created item is done or failed."""
+        runs_dir = self.build / "runs"
+        start = time.time()
+        print(f"queue: {len(self.open)} cells and corners on {self.workers} workers", flush=True)
+        running: dict = {}
+        with ThreadPoolExecutor(max_workers=self.workers) as pool:
+            while True:
+                # steps are quick and may queue more decks, so they go first
+                while self.steps:
+                    self._run_step(self.steps.popleft())
+                while self.ready and len(running) < self.workers:
+                    item = heapq.heappop(self.ready)[-1]
+                    item.state = "running"
+                    running[pool.submit(self.runner, item.deck, runs_dir, self.cache_dir)] = item
+                if not running:
+                    break
+                finished, _ = wait(running, return_when=FIRST_COMPLETED)
+                for future in finished:
+                    item = running.pop(future)
+                    try:
+                        item.rows, seconds, cached = future.result()
+                    except ElskewError as error:
+                        self._fail(item, str(error))
+                        continue
+                    self.ledger.add(item.stage, item.name, item.deck.count, seconds, cached)
+                    self._done(item)
+                    note = "cached" if cached else f"{seconds:.1f} s"
+                    print(f"{item.stage}: {self._progress()} {item.name} {note}", flush=True)
+
+        # every item was created after its inputs, so nothing can still wait; if one does, it fails
+        for item in self.items.values():
+            if item.state not in ("done", "failed"):
+                self._fail(item, "the queue ended before its inputs")
+        print(f"queue: done in {time.time() - start:.0f} s {self._progress()}", flush=True)
+
+
 def run_all(decks: list[Deck], build: Path, stage: str, cache_dir: Path,
             workers: int | None = None) -> dict[str, list]:
-    """Run decks on a pool, longest first; any failed deck fails the stage after the rest finish."""
-    build = Path(build)
-    names = [deck.name for deck in decks]
-    if len(set(names)) != len(names):
-        raise ElskewError(f"{stage}: two decks share a name")
-    ledger = Ledger(build / "cpu.jsonl")
-    runs_dir = build / "runs" / stage
-    workers = workers or jobs()
-    results, failures = {}, []
-    start = time.time()
-    order = sorted(decks, key=lambda deck: -deck.cost)
-    print(f"{stage}: {len(order)} runs on {workers} workers", flush=True)
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(run_one, deck, runs_dir, cache_dir): deck for deck in order}
-        for done, future in enumerate(as_completed(futures), 1):
-            deck = futures[future]
-            try:
-                rows, seconds, cached = future.result()
-            except ElskewError as error:
-                failures.append(str(error))
-                print(f"{stage}: [{done}/{len(order)}] {deck.name} FAILED", flush=True)
-                continue
-            ledger.add(stage, deck.name, deck.count, seconds, cached)
-            results[deck.name] = rows
-            note = "cached" if cached else f"{seconds:.1f} s"
-            print(f"{stage}: [{done}/{len(order)}] {deck.name} {note}", flush=True)
-    print(f"{stage}: done in {time.time() - start:.0f} s", flush=True)
+    """Run independent decks on one queue; any failed deck fails the stage after the rest finish."""
+    queue = Queue(build, cache_dir, workers)
+    items = [queue.deck(deck, stage, (stage, "")) for deck in decks]
+    queue.run()
+    failures = [f"{item.name}: {item.reason}" for item in items if item.state == "failed"]
     if failures:
         raise SimulationError(f"{stage}: {len(failures)} runs failed:\n  " + "\n  ".join(failures))
-    return results
+    return {item.name: item.rows for item in items}

@@ -75,7 +75,7 @@ def test_failed_meas_fails_run(tmp_path):
         spice.run_one(deck, tmp_path / "runs", tmp_path / "cache")
 
     # check the echo and the cache
-    log = (tmp_path / "runs" / "rc_failed_meas" / "run.log").read_text()
+    log = (tmp_path / "runs" / spice.deck_key(deck) / "run.log").read_text()
     print("check that echo printed an empty field and nothing was cached")
     assert re.search(r"^elskew 0 \S+  1\.5\s*$", log, re.M)
     assert not (tmp_path / "cache").exists() or not list((tmp_path / "cache").iterdir())
@@ -118,7 +118,7 @@ def test_run_folder_and_cache(tmp_path):
     rows, seconds, cached = spice.run_one(deck, tmp_path / "runs", tmp_path / "cache")
     print(f"delay {rows[0]['delay'] * 1e12:.2f} ps in {seconds:.2f} s")
     assert not cached
-    folder = tmp_path / "runs" / "rc_delay"
+    folder = tmp_path / "runs" / spice.deck_key(deck)
     assert (folder / "deck.sp").read_text() == deck.text
     assert (folder / ".spiceinit").read_text() == spice.SPICEINIT
     assert "elskew 0 " in (folder / "run.log").read_text()
