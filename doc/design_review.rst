@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Two readings of the architecture, before the code was written, found the cases below.
+Two readings of the architecture before the code was written, and a third of the build queue and budgets after the first builds, found the cases below.
 This page keeps each finding with its failing case, the fix, and the test or run that covers it.
 Where the part is not built yet, the finding names the row of ``signoff/pending`` that holds it, and the rule that the part must follow when it is built.
 
@@ -104,3 +104,49 @@ Each case below held for the plan.
      - A configuration can't name its own device models, so a comparison of two model versions simulates the same files on both sides and stops as identical.
      - Each configuration names its own kit root or model file; identical configurations are found from the deck text plus the digests of every included file.
      - Not built: ``design:stage:regress``. The run cache already keys each deck on the digests of every file the model library includes, recursively (``elskew.spice.deck_key``, tested in ``tests/test_spice.py``).
+
+Review of the execution queue and the measured budgets
+------------------------------------------------------
+
+This review worked cases through the build's single queue of decks and through the budgets rebuilt from the CPU ledger of the first builds.
+Finding 18 came from an independent glitch reference of a22oi_1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 13
+     - high
+     - Recomputed from the ledger, CI comes to 61 to 81 minutes on two cores: SIS of every cell CI needs, MIS of a22oi at all 169 points of its refined grid with a cold search, and a max-over-skew build that rebuilds every A1 bottom.
+     - The CI sample holds only the cells that CI reads, the MIS search starts warm from a neighbouring bottom, and the max-over-skew build regenerates only the points that bench minlib reads.
+     - The CI sample holds a22oi_1 and xor2_1 and ``.ci/run`` prints the core-minutes of each stage. The support cells join it with the mapping stage (``design:stage:map``), the warm start with ``design:stage:mis``, and the fault build with ``design:fault:max_over_skew``.
+   * - 14
+     - high
+     - Under the drop-S fault, most of a22oi's patterns have an input that does not switch Y alone, so a MIS deck that waits for that input's SIS delay waits for ever, or the run drains with bottoms silently missing. A failed SIS deck does the same in a normal build.
+     - Each queued item names its inputs when it is created. An item whose input failed fails at once, the run ends when every item is done or failed, and the cell and corner are left out of the libraries and listed. The MIS span comes from the cell's slowest SIS delay at the point.
+     - ``tests/test_queue.py``: ``test_failed_input_fails_dependants_at_once`` (the round step and its dependant fail right after the deck, before the next deck ends, and an item queued later on the failed deck fails when queued), ``test_failed_sis_deck_leaves_the_cell_out`` (no SIS file, the earlier file removed, no later stage) and ``test_run_lists_a_failed_cell`` (``elskew run`` writes the library without the cell, names it in a comment and exits 1). The span rule stands in ``design:stage:mis``.
+   * - 15
+     - high
+     - A fault patch that flips "least" to "greatest" at the coarse skew step picks the end of the grid, which is an error by design, so the fault build crashes, and a crash is no catch.
+     - The patch flips only the golden-section comparison. The coarse step still brackets the least point, and the search ends on the higher edge of its bracket, which bench minlib sees as a value miss.
+     - Not built: ``design:fault:max_over_skew``, which states the rule.
+   * - 16
+     - high
+     - A rejected series-stack toggle gives a delay of \|t_D\| plus a constant from the earlier crossing, a V whose ends lie far above its bottom, so a test of "bottom below both arms" counts ten rejected a22oi toggles as Vs in a clean build.
+     - A V needs both outer points equal to the single-input arms of each input in the initial state, within the bound, and the bottom below both by more than it. An input with no single-input arm gives no V.
+     - Not built: ``design:bench:patterns``, which states the rule.
+   * - 17
+     - medium
+     - MIS decks queued after a cell's first SIS round work on the kit's 7 × 7 index, while later rounds take a22oi to 13 × 13, so most final points lack a bottom, or the models load again per pattern for each round.
+     - The later stages of a cell and corner are queued once, after its refinement has ended and its SIS file is written, one deck per pattern over every final point. Run folders are named by the deck's cache key, so two configurations never share one.
+     - ``tests/test_queue.py::test_later_stage_starts_after_last_round`` (on a surface that takes nand2_1 through more than one round, the later stage is queued once, with the final index, after every SIS deck of its cell, and its deck runs after them) and ``tests/test_spice.py::test_run_folder_and_cache`` (the run folder is the cache key). The MIS decks themselves stand in ``design:stage:mis``.
+   * - 18
+     - medium
+     - Input feedthrough overshoots the output's resting rail by up to 100 mV at 50 ps slews on a22oi_1. A height taken as the absolute departure from rest puts glitch-free skews above α·VDD, in region R2, with a width and an area compared as a glitch.
+     - Height and area count only the departure toward the other rail, so feedthrough overshoot is left out.
+     - Not built: ``design:stage:glitch``, which states the rule.

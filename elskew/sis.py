@@ -193,12 +193,13 @@ class Refinement:
         self.results: dict[Run, dict] = {run: {} for run in self.selected}
         self.worst, self.round_number = None, 0
 
-        # queue the capacitance decks and the first round
-        # capacitance decks are short and the cell's SIS file waits for them, so they go first
+        # queue the capacitance decks, which go first because they are short and the SIS file waits for them
         queue.expect(self.owner)
         pins_here = [pin for pin in cell.inputs if pins is None or pin in pins]
         self.caps = [(queue.deck(item, "cap", self.owner, priority=self.rounds), pin)
                      for item, pin in capacitance_decks(cfg, corner, cell, self.subckt, pins_here)]
+
+        # queue the first round
         self._queue_round([])
 
     def _queue_round(self, needs: list) -> None:

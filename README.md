@@ -61,7 +61,7 @@ A sample names the cells and corners that a build covers and its build folder.
 | fault | the A2 arcs of a22oi_1 on the grid of the ci build | tt | `build/ci/` |
 
 The kit is read from `$PDK_ROOT/sky130A`.
-Function strings, thresholds and index grids come from the kit Liberty of the corner, read with liberty-parser 0.0.29, and cached under `build/<sample>/kit/`.
+Function strings, thresholds and index grids come from the kit Liberty of the corner, read with liberty-parser 0.0.29, and cached under `build/kit/`.
 Timing tables and capacitances are never copied from it.
 The device models are `libs.tech/combined/sky130.lib.spice`, and each deck inlines the cell's subcircuit from `libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` unchanged.
 
@@ -76,7 +76,7 @@ The sis stage runs one ngspice process for each arc, side state and input edge.
 The `.control` block of `elskew/decks/sis.sp` steps slew and load with `alterparam`, runs one transient per point, and echoes one line per point.
 The inputs are straight ramps whose 20 % to 80 % time equals the table slew, so the full ramp lasts slew / 0.6.
 Delay is measured at 50 % and slew from 20 % to 80 %, as the kit's header gives them.
-An empty, non-numeric, missing or extra result line fails the run, and a failed run fails the stage.
+An empty, non-numeric, missing or extra result line fails the run.
 No value is ever filled in for a failed point.
 
 Each cell starts from the kit's 7 × 7 index of the corner.
@@ -93,7 +93,26 @@ Input capacitance is charge over swing: the charge drawn from the pin's source o
 Power and leakage are not characterised in this release, and the libraries say so in a comment.
 
 Results are cached in `build/cache/` under the SHA-256 of the deck text, the digests of the model files it includes, and the ngspice version line, so a changed netlist, model file or option always simulates again.
-Each run has its own folder under `build/<sample>/runs/`, runs single-threaded, and keeps its log there.
+Each run has its own folder under `build/<sample>/runs/`, named by its cache key, runs single-threaded, and keeps its log there.
+
+## How a build runs
+
+A build puts the decks of every cell and corner of its sample on one queue, and a pool of single-threaded ngspice workers, one per core, takes them from it.
+Each cell's refinement moves on by itself: when the decks of its round are back, a short step computes the misses and queues the next round, so no cell waits for another and no round waits for another cell's slowest deck.
+The capacitance decks go first, because they are short and a cell's SIS file waits for them.
+Next come the decks of later refinement rounds, because they carry a cell towards its end, and among equals the longest deck goes first.
+
+Every queued item names the items whose results it needs.
+If a run fails, every item that needs it fails at once with that reason, while the other cells go on.
+The build ends when every item is done or failed.
+It then writes each corner's library from the cells that finished, names each cell left out in a comment at the top of the library, lists the failed cells and corners with the run that failed first, and exits with status 1.
+A failed cell's SIS file is removed, so an earlier build's file can't stand in for it.
+
+While it runs, each finished deck prints one line with the runs ended out of those queued so far and the cells and corners done out of the total:
+
+```
+sis: [412/1530 runs, cells and corners 3/45 done] tt/a22oi_1/round 2/A1_fall_A21_B10_B20 14.2 s
+```
 
 ## Sign-off and faults
 
