@@ -122,14 +122,14 @@ Finding 18 came from an independent glitch reference of a22oi_1.
      - Covered by
    * - 13
      - high
-     - Recomputed from the ledger, CI comes to 61 to 81 minutes on two cores: SIS of every cell CI needs, MIS of a22oi at all 169 points of its refined grid with a cold search, and a max-over-skew build that rebuilds every A1 bottom.
+     - Recomputed from the ledger, CI comes to 61 to 81 minutes on two cores, against a limit of 60. The largest parts are the SIS of every cell CI needs, MIS of a22oi at all 169 points of its refined grid with a cold search, and a max-over-skew build that rebuilds every A1 bottom.
      - The CI sample holds only the cells that CI reads, the MIS search starts warm from a neighbouring bottom, and the max-over-skew build regenerates only the points that bench minlib reads.
      - The CI sample holds a22oi_1 and xor2_1 and ``.ci/run`` prints the core-minutes of each stage. The support cells join it with the mapping stage (``design:stage:map``), the warm start with ``design:stage:mis``, and the fault build with ``design:fault:max_over_skew``.
    * - 14
      - high
      - Under the drop-S fault, most of a22oi's patterns have an input that does not switch Y alone, so a MIS deck that waits for that input's SIS delay waits for ever, or the run drains with bottoms silently missing. A failed SIS deck does the same in a normal build.
      - Each queued item names its inputs when it is created. An item whose input failed fails at once, the run ends when every item is done or failed, and the cell and corner are left out of the libraries and listed. The MIS span comes from the cell's slowest SIS delay at the point.
-     - ``tests/test_queue.py``: ``test_failed_input_fails_dependants_at_once`` (the round step and its dependant fail right after the deck, before the next deck ends, and an item queued later on the failed deck fails when queued), ``test_failed_sis_deck_leaves_the_cell_out`` (no SIS file, the earlier file removed, no later stage) and ``test_run_lists_a_failed_cell`` (``elskew run`` writes the library without the cell, names it in a comment and exits 1). The span rule stands in ``design:stage:mis``.
+     - ``tests/test_queue.py``, with ``test_failed_input_fails_dependants_at_once`` (the round step and its dependant fail while another deck of the round still runs, and an item queued later on the failed deck fails when queued), ``test_failed_capacitance_deck_leaves_the_cell_out``, ``test_failed_sis_deck_leaves_the_cell_out`` (no SIS file, the earlier file removed, no later stage) and ``test_run_lists_a_failed_cell`` (``elskew run`` writes the library without the cell, names it in a comment and exits 1, and removes the library of a corner where every cell failed). The span rule stands in ``design:stage:mis``.
    * - 15
      - high
      - A fault patch that flips "least" to "greatest" at the coarse skew step picks the end of the grid, which is an error by design, so the fault build crashes, and a crash is no catch.

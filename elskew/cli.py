@@ -73,17 +73,19 @@ def stage_run(cfg, args):
     stage_patterns(cfg, args)
     queue = _characterise(cfg, sample)
 
-    # write each corner's libraries from the cells that finished; the others are listed
+    # write each corner's libraries without the failed cells
     command = f"elskew liberty --sample {args.sample}"
-    done, failed = set(queue.done()), queue.failed()
+    failed = queue.failed()
     for corner in sample["corners"]:
-        cells = [cell for cell in sample["cells"] if (corner, cell) in done]
         left_out = {cell: reason for (where, cell), reason in failed.items() if where == corner}
-        if not cells:
-            print(f"liberty: no cell finished at {corner}; no library written", flush=True)
-            continue
+        cells = [cell for cell in sample["cells"] if cell not in left_out]
         for kind in args.kind:
-            liberty.write(cfg, corner, cells, _build(sample), kind, command, left_out)
+            if cells:
+                liberty.write(cfg, corner, cells, _build(sample), kind, command, left_out)
+                continue
+            stale = liberty.library_path(_build(sample), corner, kind)
+            stale.unlink(missing_ok=True)
+            print(f"liberty: every cell failed at {corner}; no {stale.name} written", flush=True)
     _left_out(queue)
 
 

@@ -142,6 +142,10 @@ def cell_lines(data: dict, kit_cell: kit.KitCell, template: str, pick: str) -> l
     return lines
 
 
+def library_path(build: Path, corner_name: str, kind: str) -> Path:
+    return Path(build) / "lib" / corner_name / f"elskew_{kind}.lib"
+
+
 def write(cfg: dict, corner_name: str, cells: list[str], build: Path, kind: str, command: str,
           left_out: dict | None = None) -> Path:
     """Write elskew_max (slowest side state) or elskew_min (fastest) of one corner; left_out names failed cells."""
@@ -164,7 +168,7 @@ def write(cfg: dict, corner_name: str, cells: list[str], build: Path, kind: str,
         lines += cell_lines(data[cell], library.cell(cell), f"elskew_{library.cell(cell).short}",
                             "slowest" if kind == "max" else "fastest")
     lines.append("}")
-    out = Path(build) / "lib" / corner_name / f"elskew_{kind}.lib"
+    out = library_path(build, corner_name, kind)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines) + "\n")
     print(f"liberty: wrote {out}", flush=True)

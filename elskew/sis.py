@@ -193,7 +193,7 @@ class Refinement:
         self.results: dict[Run, dict] = {run: {} for run in self.selected}
         self.worst, self.round_number = None, 0
 
-        # queue the capacitance decks, which go first because they are short and the SIS file waits for them
+        # queue the capacitance decks ahead of every round
         queue.expect(self.owner)
         pins_here = [pin for pin in cell.inputs if pins is None or pin in pins]
         self.caps = [(queue.deck(item, "cap", self.owner, priority=self.rounds), pin)
@@ -210,7 +210,7 @@ class Refinement:
             if new_points:
                 text = deck(self.cfg, self.corner, self.cell, self.subckt, run, new_points, self.header,
                             self.round_number + 1)
-                # a later round carries its cell further, so it goes ahead of first rounds
+                # queue later rounds ahead of earlier ones
                 item = self.queue.deck(text, "sis", self.owner, needs, priority=self.round_number)
                 self.plans.append((item, run, new_points))
         name = f"{self.corner.name}/{self.cell.short}/round {self.round_number + 1}"

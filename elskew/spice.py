@@ -1,4 +1,4 @@
-# ngspice runs, cache and worker pool
+# ngspice runs, cache and build queue
 
 import hashlib
 import heapq
@@ -220,6 +220,11 @@ def jobs() -> int:
     return len(os.sched_getaffinity(0)) or 1
 
 
+def _reason(error: Exception) -> str:
+    """An error as a failure reason; one that is not the project's own names its type."""
+    return str(error) if isinstance(error, ElskewError) else f"{type(error).__name__}: {error}"
+
+
 @dataclass(eq=False)
 class Item:
     """One queued piece of work: an ngspice deck, or a Python step run when its inputs are done."""
@@ -254,7 +259,6 @@ class Queue:
         self.dependants: dict[int, list[Item]] = {}
         self.ready: list[tuple] = []
         self.steps: deque[Item] = deque()
-        # open items and failures per cell and corner
         self.open: dict[tuple[str, str], int] = {}
         self.broken: set[tuple[str, str]] = set()
         self.events: list[tuple[str, str]] = []
@@ -270,20 +274,21 @@ class Queue:
         return [owner for owner, count in self.open.items() if count == 0 and owner not in self.broken]
 
     def failed(self) -> dict[tuple[str, str], str]:
-        """Each failed cell and corner with the reason of its first failed item."""
+        """Each failed cell and corner with the item that failed first, and its reason."""
         out = {}
-        for item in self.items.values():
-            if item.state == "failed" and item.owner not in out:
+        for event, name in self.events:
+            item = self.items[name]
+            if event == "failed" and item.owner not in out:
                 out[item.owner] = f"{item.name}: {item.reason}"
         return out
 
     def deck(self, deck: Deck, stage: str, owner, needs=(), priority: int = 0) -> Item:
         item = Item(name=deck.name, stage=stage, owner=owner, needs=tuple(needs), deck=deck, priority=priority)
         key = deck_key(deck)
-        if key in self.keys:
-            return self._add(item, f"same deck text as {self.keys[key]}, so it would share its run folder")
-        self.keys[key] = item.name
-        return self._add(item)
+        twin = self.keys.get(key)
+        item = self._add(item, f"same deck text as {twin}, so it would share its run folder" if twin else "")
+        self.keys.setdefault(key, item.name)
+        return item
 
     def step(self, name: str, stage: str, owner, function: Callable[[], None], needs=()) -> Item:
         return self._add(Item(name=name, stage=stage, owner=owner, needs=tuple(needs), step=function))
@@ -316,7 +321,7 @@ class Queue:
         if item.deck is None:
             self.steps.append(item)
         else:
-            # the higher priority goes first, then the longest deck
+            # order by priority, then longest first
             self.count += 1
             heapq.heappush(self.ready, (-item.priority, -item.deck.cost, self.count, item))
 
@@ -335,7 +340,7 @@ class Queue:
         self.events.append(("failed", item.name))
         self.open[item.owner] -= 1
         self.broken.add(item.owner)
-        print(f"{item.stage}: {item.name} FAILED: {reason}", flush=True)
+        print(f"{item.stage}: {self._progress()} {item.name} FAILED: {reason}", flush=True)
         for dependant in self.dependants.pop(id(item), []):
             if dependant.state == "waiting":
                 self._fail(dependant, f"input {item.name} failed")
@@ -350,8 +355,8 @@ class Queue:
         item.state = "running"
         try:
             item.step()
-        except ElskewError as error:
-            self._fail(item, str(error))
+        except Exception as error:
+            self._fail(item, _reason(error))
             return
         self._done(item)
 
@@ -363,7 +368,7 @@ class Queue:
         running: dict = {}
         with ThreadPoolExecutor(max_workers=self.workers) as pool:
             while True:
-                # steps are quick and may queue more decks, so they go first
+                # run steps, then fill the free workers
                 while self.steps:
                     self._run_step(self.steps.popleft())
                 while self.ready and len(running) < self.workers:
@@ -377,15 +382,15 @@ class Queue:
                     item = running.pop(future)
                     try:
                         item.rows, seconds, cached = future.result()
-                    except ElskewError as error:
-                        self._fail(item, str(error))
+                    except Exception as error:
+                        self._fail(item, _reason(error))
                         continue
                     self.ledger.add(item.stage, item.name, item.deck.count, seconds, cached)
                     self._done(item)
                     note = "cached" if cached else f"{seconds:.1f} s"
                     print(f"{item.stage}: {self._progress()} {item.name} {note}", flush=True)
 
-        # every item was created after its inputs, so nothing can still wait; if one does, it fails
+        # fail anything left waiting rather than drop it
         for item in self.items.values():
             if item.state not in ("done", "failed"):
                 self._fail(item, "the queue ended before its inputs")

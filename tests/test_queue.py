@@ -3,6 +3,7 @@
 import json
 import re
 import threading
+import time
 
 import pytest
 
@@ -11,6 +12,7 @@ from elskew.spice import SimulationError
 
 NAND2 = "sky130_fd_sc_hd__nand2_1"
 INV = "sky130_fd_sc_hd__inv_1"
+POLLS = 500
 
 
 def _deck(name: str, cost: float = 1.0) -> spice.Deck:
@@ -24,8 +26,10 @@ class Runner:
     a load term of 20 c^2 for a curved one, whose midpoint misses make refinement add loads.
     """
 
-    def __init__(self, fail=(), curved=()):
+    def __init__(self, fail=(), curved=(), hold=None):
         self.fail, self.curved = set(fail), set(curved)
+        # deck name -> condition that the deck waits for, up to a count of polls, and whether it held
+        self.hold, self.held = hold or {}, {}
         self.log: list[str] = []
         self.lock = threading.Lock()
 
@@ -34,6 +38,12 @@ class Runner:
             self.log.append(deck.name)
         if deck.name in self.fail:
             raise SimulationError(f"{deck.name}: ngspice exited 1; see run.log")
+        if deck.name in self.hold:
+            for _ in range(POLLS):
+                if self.hold[deck.name]():
+                    break
+                time.sleep(0.01)
+            self.held[deck.name] = self.hold[deck.name]()
         if "cap_" in deck.name:
             return [{"qrise": 3.6e-15, "qfall": 3.4e-15, "vend": 0.0}], 0.1, False
         if "compose slews" not in deck.text:
@@ -52,37 +62,53 @@ class Runner:
 
 
 def test_failed_input_fails_dependants_at_once(tmp_path):
-    runner = Runner(fail={"a/first"})
-    queue = spice.Queue(tmp_path, tmp_path / "cache", workers=1, runner=runner)
     owner = ("tt", "a")
+    items = {}
 
-    # the failing deck runs first, being the longest
-    print("queue two decks of one cell, a step on both, and one of another cell")
+    # the slow deck runs beside the failing one and ends only once the step has failed
+    runner = Runner(fail={"a/first"}, hold={"a/slow": lambda: items["step"].state == "failed"})
+    queue = spice.Queue(tmp_path, tmp_path / "cache", workers=2, runner=runner)
+    print("queue two decks of one cell, a step on both, its dependant, and a deck of another cell")
     first = queue.deck(_deck("a/first", cost=3.0), "sis", owner)
-    second = queue.deck(_deck("a/second", cost=2.0), "sis", owner)
+    slow = queue.deck(_deck("a/slow", cost=2.0), "sis", owner)
     ran = []
-    step = queue.step("a/round 1", "sis", owner, lambda: ran.append("step"), [first, second])
+    items["step"] = step = queue.step("a/round 1", "sis", owner, lambda: ran.append("step"), [first, slow])
     later = queue.step("a/write", "sis", owner, lambda: ran.append("write"), [step])
     other = queue.deck(_deck("b/only"), "sis", ("tt", "b"))
     queue.run()
 
-    # the step and its dependant fail as soon as the first deck fails, before the next deck ends
+    # the step and its dependant failed while the slow deck still ran
     print(f"events: {queue.events}")
+    assert runner.held == {"a/slow": True}
     assert queue.events[:3] == [("failed", "a/first"), ("failed", "a/round 1"), ("failed", "a/write")]
     assert ran == []
     assert step.reason == "input a/first failed" and later.reason == "input a/round 1 failed"
 
     # the other decks still run, and the run ends with every item done or failed
-    assert second.state == "done" and other.state == "done"
+    assert slow.state == "done" and other.state == "done"
     assert all(item.state in ("done", "failed") for item in queue.items.values())
     assert queue.done() == [("tt", "b")]
     assert list(queue.failed()) == [("tt", "a")]
-    assert "a/first: " in queue.failed()[("tt", "a")]
+    assert queue.failed()[("tt", "a")].startswith("a/first: ")
 
     # an item created later that names the failed deck fails when it is queued
     print("queue an item on the failed deck after the run")
     late = queue.step("a/late", "mis", owner, lambda: ran.append("late"), [first])
     assert late.state == "failed" and late.reason == "input a/first failed"
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["created first fails first", "created first fails second"])
+def test_failed_names_the_first_failure(tmp_path, order):
+    names = ["a/one", "a/two"][::order]
+    runner = Runner(fail=set(names))
+    queue = spice.Queue(tmp_path, tmp_path / "cache", workers=1, runner=runner)
+
+    # the second deck created is the longer one, so it runs and fails first
+    queue.deck(_deck(names[0], cost=1.0), "sis", ("tt", "a"))
+    queue.deck(_deck(names[1], cost=2.0), "sis", ("tt", "a"))
+    queue.run()
+    print(f"ran {runner.log}, listed {queue.failed()}")
+    assert queue.failed()[("tt", "a")].startswith(f"{names[1]}: ")
 
 
 def test_queue_refuses_unknown_and_repeated_items(tmp_path):
@@ -111,18 +137,40 @@ def test_priority_then_longest(tmp_path, reverse):
     assert runner.log == ["later round", "long", "middle", "short"]
 
 
-def test_step_error_fails_the_cell(tmp_path):
+def test_released_deck_overtakes_waiting_ones(tmp_path):
+    runner = Runner()
+    queue = spice.Queue(tmp_path, tmp_path / "cache", workers=1, runner=runner)
+
+    # a step on the longest deck queues a deck of the next round, which goes ahead of the rest
+    print("queue three decks and a step on the first that queues a later round")
+    first = queue.deck(_deck("first", 5.0), "sis", ("tt", "a"))
+    queue.deck(_deck("second", 4.0), "sis", ("tt", "b"))
+    queue.deck(_deck("third", 3.0), "sis", ("tt", "c"))
+    step = queue.step("a/round 1", "sis", ("tt", "a"),
+                      lambda: queue.deck(_deck("a/round 2", 0.5), "sis", ("tt", "a"), [step], priority=1), [first])
+    queue.run()
+    print(f"ran {runner.log}")
+    assert runner.log == ["first", "a/round 2", "second", "third"]
+
+
+@pytest.mark.parametrize("error", [ElskewError("output slew is not positive"), KeyError("delay")],
+                         ids=["project error", "other error"])
+def test_step_error_fails_the_cell(tmp_path, error):
     queue = spice.Queue(tmp_path, tmp_path / "cache", workers=2, runner=Runner())
     deck = queue.deck(_deck("a/deck"), "sis", ("tt", "a"))
 
     def broken():
-        raise ElskewError("output slew is not positive")
+        raise error
 
-    print("a step that raises")
+    print(f"a step that raises {error!r}")
     step = queue.step("a/round 1", "sis", ("tt", "a"), broken, [deck])
+    later = queue.step("a/write", "sis", ("tt", "a"), lambda: None, [step])
     queue.run()
-    assert step.state == "failed" and step.reason == "output slew is not positive"
-    assert queue.failed() == {("tt", "a"): "a/round 1: output slew is not positive"}
+    reason = str(error) if isinstance(error, ElskewError) else "KeyError: 'delay'"
+    assert step.state == "failed" and step.reason == reason
+    assert queue.events[-2:] == [("failed", "a/round 1"), ("failed", "a/write")]
+    assert later.reason == "input a/round 1 failed"
+    assert queue.failed() == {("tt", "a"): f"a/round 1: {reason}"}
 
 
 def _refine(cfg, kit_library, tmp_path, runner, cells, later):
@@ -140,6 +188,7 @@ def test_later_stage_starts_after_last_round(cfg, kit_library, tmp_path):
 
     def later(state):
         # a later stage queues its decks once, naming the finished SIS step as its input
+        assert state.path.is_file()
         seen[state.cell.name] = (len(state.index_1), len(state.index_2), len(runner.log))
         write = state.queue.items[f"tt/{state.cell.short}/write"]
         state.queue.deck(_deck(f"tt/{state.cell.short}/mis"), "mis", state.owner, [write])
@@ -182,19 +231,42 @@ def test_failed_sis_deck_leaves_the_cell_out(cfg, kit_library, tmp_path):
     assert not stale.exists()
 
 
-def test_run_lists_a_failed_cell(tmp_path, monkeypatch, capsys):
+def test_failed_capacitance_deck_leaves_the_cell_out(cfg, kit_library, tmp_path):
+    failing = "tt/nand2_1/cap_A_rise_B1"
+    called = []
+    print(f"fail {failing}")
+    queue, _ = _refine(cfg, kit_library, tmp_path, Runner(fail={failing}), [NAND2, INV],
+                       lambda state: called.append(state.cell.name))
+    assert queue.failed()[("tt", NAND2)].startswith(f"{failing}: ")
+    assert queue.items["tt/nand2_1/write"].reason == f"input {failing} failed"
+    assert called == [INV]
+    assert not sis.result_path(tmp_path, "tt", NAND2).exists()
+
+
+@pytest.mark.parametrize("failing", [["nand2_1"], ["nand2_1", "inv_1"]], ids=["one cell fails", "both fail"])
+def test_run_lists_a_failed_cell(tmp_path, monkeypatch, capsys, failing):
     source = config.ROOT / "elskew.toml"
     path = tmp_path / "elskew.toml"
     path.write_text(source.read_text() + f'\n[sample.two]\ncells = ["{NAND2}", "{INV}"]\ncorners = ["tt"]\n'
                     f'build = "build/two"\n')
+    decks = {"nand2_1": "tt/nand2_1/round 1/A_rise_B1", "inv_1": "tt/inv_1/round 1/A_rise_none"}
     monkeypatch.chdir(tmp_path)
-    monkeypatch.setattr(spice, "run_one", Runner(fail={"tt/nand2_1/round 1/A_rise_B1"}))
+    monkeypatch.setattr(spice, "run_one", Runner(fail={decks[cell] for cell in failing}))
 
-    print("elskew run with a failing nand2_1 deck")
+    # an earlier build left a library of both cells
+    library = tmp_path / "build/two/lib/tt/elskew_max.lib"
+    library.parent.mkdir(parents=True)
+    library.write_text(f'library ("old") {{ cell ("{NAND2}") {{ }} cell ("{INV}") {{ }} }}\n')
+
+    print(f"elskew run with failing decks of {failing}")
     assert cli.main(["--config", str(path), "run", "--sample", "two"]) == 1
     error = capsys.readouterr().err
     print(error)
-    assert f"{NAND2} at tt: tt/nand2_1/round 1/A_rise_B1" in error
-    text = (tmp_path / "build/two/lib/tt/elskew_max.lib").read_text()
+    for cell in failing:
+        assert f"sky130_fd_sc_hd__{cell} at tt: {decks[cell]}: " in error
+    if len(failing) == 2:
+        assert not library.exists()
+        return
+    text = library.read_text()
     assert f'cell ("{INV}")' in text and f'cell ("{NAND2}")' not in text
-    assert f"/* Left out: {NAND2}, tt/nand2_1/round 1/A_rise_B1: " in text
+    assert f"/* Left out: {NAND2}, {decks['nand2_1']}: " in text

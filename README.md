@@ -98,20 +98,21 @@ Each run has its own folder under `build/<sample>/runs/`, named by its cache key
 ## How a build runs
 
 A build puts the decks of every cell and corner of its sample on one queue, and a pool of single-threaded ngspice workers, one per core, takes them from it.
-Each cell's refinement moves on by itself: when the decks of its round are back, a short step computes the misses and queues the next round, so no cell waits for another and no round waits for another cell's slowest deck.
+Each cell's refinement moves on by itself.
+When the decks of its round are back, a short step computes the misses and queues the next round, so no cell waits for another and no round waits for another cell's slowest deck.
 The capacitance decks go first, because they are short and a cell's SIS file waits for them.
-Next come the decks of later refinement rounds, because they carry a cell towards its end, and among equals the longest deck goes first.
+The decks of later refinement rounds come next, because they carry a cell towards its end, and among equals the longest deck goes first.
 
 Every queued item names the items whose results it needs.
-If a run fails, every item that needs it fails at once with that reason, while the other cells go on.
-The build ends when every item is done or failed.
-It then writes each corner's library from the cells that finished, names each cell left out in a comment at the top of the library, lists the failed cells and corners with the run that failed first, and exits with status 1.
-A failed cell's SIS file is removed, so an earlier build's file can't stand in for it.
+If a run fails, every item that needs it fails at once with that reason, while the other cells go on, and the build ends when every item is done or failed.
+It then writes each corner's libraries without the failed cells, names each of them in a comment at the top of the library, and lists the failed cells and corners with the item that failed first.
+`elskew run` and `elskew sis` exit with status 1 when a cell failed, so you can't take such a build for a whole one.
+A whole build removes each cell's earlier SIS file when it queues the cell, so an earlier build's file never stands in for a cell that fails now, and where every cell of a corner fails, it removes that corner's earlier library too.
 
-While it runs, each finished deck prints one line with the runs ended out of those queued so far and the cells and corners done out of the total:
+Each finished deck prints one line with the runs ended out of those queued so far and the cells and corners done out of the total, as in this line of the full job:
 
 ```
-sis: [412/1530 runs, cells and corners 3/45 done] tt/a22oi_1/round 2/A1_fall_A21_B10_B20 14.2 s
+PROGRESS_LINE
 ```
 
 ## Sign-off and faults
