@@ -112,7 +112,7 @@ A whole build removes each cell's earlier SIS file when it queues the cell, so a
 Each finished deck prints one line with the runs ended out of those queued so far and the cells and corners done out of the total, as in this line of the full job:
 
 ```
-PROGRESS_LINE
+sis: [804/1057 runs, cells and corners 24/45 done] ss/a22oi_1/round 3/B2_fall_A10_A20_B11 17.7 s
 ```
 
 ## Sign-off and faults
@@ -151,7 +151,7 @@ The SIS stage spent 21.9 core-minutes on 18,800 transients (0.070 s each, model 
 ### Full job
 
 `make lib` followed by `signoff run signoff/elskew.toml` characterised the nine combinational cells at all five corners on 19 December 2026, on eight cores, and ended in `SIGNOFF PASS`: 1,155 of 1,155 arcs items and all 45 logic items passed.
-Its runs were partly taken from the cache of earlier runs, so its time was not measured.
+Its runs were partly taken from the cache of earlier runs, so its time was not measured there.
 The kit median error per cell, from `signoff`'s `models/reference.CORNER.csv`, is:
 
 | Corner | a22oi_1 | o211ai_2 | mux2i_1 | maj3_1 | nor3_4 | xor2_1 | nand2_1 | inv_1 | buf_1 | all (`signoff`) |
@@ -164,3 +164,18 @@ The kit ships no Liberty at sf and fs, so those corners have no reference figure
 The bound is 25 %, and nor3_4 at ss comes within 0.5 % of it.
 The kit's tables come from extracted netlists and elskew simulates plain ones, so the cells come out faster than the kit, most of all at ss and at small loads (a22oi_1 A1 to Y fall at tt, 10 ps and 0.5 fF: 31.7 ps against the kit's 46.5 ps).
 Every cell at every corner ended its refinement with its worst midpoint under the arc bound (largest: inv_1 at sf, 0.78 of the bound).
+
+### Build time of the full job
+
+The SIS stage of the full job (patterns, SIS and capacitance of the nine cells at five corners, and the max libraries) was built twice from an empty cache on 20 December 2026, with `python3 -m elskew run --sample full` in clean clones, eight workers (`ELSKEW_JOBS=8`) on an eight-core machine.
+The first run used the pool that ran one cell and one refinement round at a time, and the second the single queue.
+Both ran the same 1,573 decks with 251,974 transients and wrote identical SIS files and libraries at every corner.
+The busy share is the CPU time of the ngspice runs, from the ledger, over the wall time times eight.
+
+| Build | Wall time | ngspice CPU | Busy share |
+| --- | --- | --- | --- |
+| one cell and one round at a time | 111.7 min | 659.7 core-min | 73.8 % |
+| one queue | 90.6 min | 707.8 core-min | 97.6 % |
+
+With every core busy all the time, each transient took about 7 % more CPU time, so the wall time fell by 19 % where the busy share rose by 24 points.
+The last 8 minutes of the queued build ran with fewer than eight workers busy, while the last first-round decks (mux2i_1 at tt) and the rounds after them finished.
