@@ -178,4 +178,4 @@ The busy share is the CPU time of the ngspice runs, from the ledger, over the wa
 | one queue | 90.6 min | 707.8 core-min | 97.6 % |
 
 With every core busy all the time, each transient took about 7 % more CPU time, so the wall time fell by 19 % where the busy share rose by 24 points.
-The last 8 minutes of the queued build ran with fewer than eight workers busy, while the last first-round decks (mux2i_1 at tt) and the rounds after them finished.
+Counted from the start and end times of its run folders, the queued build kept all eight workers busy until its last minute, when 5.7 were busy on average. Most of the remaining idle time is the first 0.9 minutes, while the patterns stage and the kit reads run before the first deck.
