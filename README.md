@@ -179,3 +179,4 @@ The busy share is the CPU time of the ngspice runs, from the ledger, over the wa
 
 With every core busy all the time, each transient took about 7 % more CPU time, so the wall time fell by 19 % where the busy share rose by 24 points.
 Counted from the start and end times of its run folders, the queued build kept all eight workers busy until its last minute, when 5.7 were busy on average. Most of the remaining idle time is the first 0.9 minutes, while the patterns stage and the kit reads run before the first deck.
+`signoff run signoff/elskew.toml` on the queued build ended in `SIGNOFF PASS`, with 1,155 of 1,155 arcs items, 155 liberty items, 45 logic items and 3 reference items passed, and kit median errors of 10.6 % at tt, 18.0 % at ss and 11.4 % at ff, as in the table above.
