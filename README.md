@@ -168,7 +168,7 @@ Every cell at every corner ended its refinement with its worst midpoint under th
 ### Build time of the full job
 
 The SIS stage of the full job (patterns, SIS and capacitance of the nine cells at five corners, and the max libraries) was built twice from an empty cache on 20 December 2026, with `python3 -m elskew run --sample full` in clean clones, eight workers (`ELSKEW_JOBS=8`) on an eight-core machine.
-The first run used the pool that ran one cell and one refinement round at a time, and the second the single queue.
+The first run used the pool that ran one cell and one refinement round at a time (commit fbc2fca), and the second the single queue (commit d04fbed).
 Both ran the same 1,573 decks with 251,974 transients and wrote identical SIS files and libraries at every corner.
 The busy share is the CPU time of the ngspice runs, from the ledger, over the wall time times eight.
 
